@@ -2,11 +2,17 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists
+.PHONY: all netlists typical test signoff pending layout model datasheet clean
+
+all: netlists
+
 netlists: $(NETLISTS)
 
 # xschem needs a ~/.xschem of its own, and runs started together need the memory undo
@@ -15,3 +21,25 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
+
+# whole converter at 27 C and 1.2 V
+typical: netlists
+	signoff sim signoff/lissar.toml converter --corner tt | tee build/typical.log
+	@grep -q '^dc_error_lsb = ' build/typical.log
+
+test: netlists
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+pending:
+	@cat signoff/pending
+
+layout model datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the
+requirements and the plan. Each finding below is a failing case worked through
+the plan, the fix that the design carries, and the test or run that covers it.
+Findings R14 to R17 come from a second reading of the plan and the
+requirements, also without simulation. A row whose cover is not built yet says
+so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first comparator decision fell on the sampling edge, before the
+       bootstrapped switches opened and before mid-scale was applied, so the
+       comparator saw only the fed-back residue. Half the codes of a ramp were
+       wrong by up to 114 LSB.
+     - fatal
+     - The frame is written edge by edge: sampling at rise 2, mid-scale at
+       fall 2, decisions at rise 3 to 10, DAC moves at fall 3 to 10, cr_on
+       falls at rise 11, hold and ph at fall 11.
+     - ``tests/test_ctrl.py`` (no DAC control moves while trk is high, at
+       least 35 ns from the mid-scale load to the first fire), converter bench
+   * - R2
+     - Both LSB arrays started at ground and trials only raised them, so each
+       LSB step was half its weight and 8.5 LSB of every 16-LSB segment could
+       not be reached. Inputs on the 16-code grid could not show it.
+     - fatal
+     - N-side LSBs go to VREF at the mid-scale load, and each trial raises the
+       P capacitor and lowers the N one. Both arrays sit at ground in track.
+     - converter bench input at 40.3 LSB, off the 16-code grid (printed as
+       ``off_grid_error_lsb``); DAC weight check on the DAC netlist
+   * - R3
+     - With Vct at 0.30 V the low top plate fell to -0.08 V at full scale, and
+       off switches to nodes held at Vct leaked 0.1 to 1.5 LSB at 105 C into
+       the peaks of a sine.
+     - serious
+     - Vct = VREF/2 = 0.45 V keeps the top plates above about +0.06 V. The top
+       plate switches are minimum-length NMOS, which leak less than the long
+       ones at ff and 105 C.
+     - converter bench prints ``top_min_v``; the fast-hot crossing is not run
+       yet (``corner-crossings`` in ``signoff/pending``)
+   * - R4
+     - The residue capacitor swap, the hold release and bias-on shared one edge,
+       and a 0.1 to 0.3 ns overlap lost 6 to 36% of the residue.
+     - serious
+     - cr_on is its own control and falls at rise 11. hold falls at fall 11,
+       and ph moves on the same edge through a break-before-make pair of NOR
+       gates in the DAC. cr_on is low whenever ph moves, so a held capacitor
+       never touches the top plates.
+     - converter row ``converter_loop_gain`` (worse of the two capacitors);
+       ``buffer_gain``
+   * - R5
+     - The buffer budget did not close: about 3 pF of real load, a 55 degree
+       margin and the kick of the bottom plates returning to the input were
+       left out.
+     - serious
+     - Loop unity-gain frequency of at least 16 MHz at ss_hot into the real
+       load, bias lines kept alive with only branch currents switched, a short
+       input pair, and the kick in the buffer bench.
+     - ``buffer_settling``, ``buffer_phase_margin``
+   * - R6
+     - The noise budget missed 64 dB once top-plate noise is divided by the
+       attenuation 0.87 and comparator noise is added.
+     - serious
+     - Cu = 150 fF, comparator noise at most 0.5 mV rms, buffer noise at most
+       70 uV, sampler designed for -80 dBc at typical.
+     - ``model_sndr`` (the model is not built yet)
+   * - R7
+     - Parasitic capacitance on the LSB node shortens the LSB range and leaves
+       a sawtooth error every 16 LSB.
+     - serious
+     - The LSB node is on the MIM top plates, the bridge capacitor's bottom
+       plate is on the top plate, and Ca is sized from LSB steps measured on
+       the DAC netlist.
+     - DAC weight check on the DAC netlist; converter input off the grid
+   * - R8
+     - The CPU time of a whole sign-off run was over the aim and the converter
+       run was not measured.
+     - serious
+     - The converter run was timed at typical first, and its four inputs run
+       side by side.
+     - CPU time printed by the converter bench
+   * - R9
+     - In the AC loop bench the switched-capacitor CMFB is open at the
+       operating point, so a small current mismatch puts the outputs on a rail.
+     - serious
+     - The loop bench sets its operating point through DC-only paths and
+       prints the output common-mode error before the margins.
+     - ``buffer_phase_margin``, ``cmfb_phase_margin``, ``op_cm_error_mv``
+   * - R10
+     - The sign and gain of the loop in the whole converter were held by no
+       row, so a wrong cross-wiring would pass.
+     - minor
+     - The converter prints ``loop_gain``, and the project row
+       ``converter_loop_gain`` holds it (see R16).
+     - ``converter_loop_gain``
+   * - R11
+     - Start-up memory decays as G to the power n, so the mean of eight codes
+       depends on the start state by up to 0.125 LSB.
+     - minor
+     - The model is to start from the transistor run's state after two frames.
+       The converter prints the buffer output common mode per frame.
+     - converter printout; ``model_agreement`` (not built yet)
+   * - R12
+     - At track start a plate at the opposite extreme to the input meets the
+       boosted gate, which can push a bus switch towards 1.42 V.
+     - minor
+     - The stress bench starts each plate at the opposite extreme.
+     - ``switch_stress``
+   * - R13
+     - The last DAC move is fed back unshaped, so it must settle to 0.02 LSB.
+     - minor
+     - Every DAC switch settles its capacitor in under 5 ns of the 41 ns
+       half cycle.
+     - converter residue printout
+   * - R14
+     - The previous code returned to the plates when trk fell, before mid-scale
+       was applied at fall 2. After a full-scale step the P top plate reached
+       about -0.33 V for 37 ns, where grounded-gate NMOS switches conduct and
+       remove sampled charge.
+     - serious
+     - The DAC switches are enabled by dac_en, which rises at fall 2 and falls
+       at fall 11, so the bottom plates float from the end of tracking until
+       mid-scale is applied. The code registers are already at mid-scale by
+       then.
+     - the +-0.75 converter runs start at the opposite full scale and step
+       between frames 1 and 2; ``tests/test_ctrl.py``
+   * - R15
+     - The planned buffer transconductance of 230 uS gives a loop bandwidth of
+       5.5 MHz into 3 pF, not 16 MHz, and an undefined kick in the settling
+       bench lets it pass.
+     - serious
+     - The buffer is designed for about 670 uS, and the settling bench applies
+       a 0.31 V differential kick, the largest in-band sample-to-sample change,
+       in both directions.
+     - ``buffer_settling``
+   * - R16
+     - A weak loop (G = 0.6 from a slight overlap at one corner) passes every DC
+       row, because the DC inputs are 96 LSB apart, and the model takes its
+       gain from the buffer bench alone. The in-band noise then misses 64 dB.
+     - serious
+     - A project row holds the assembled converter's loop gain at 0.93 or more
+       at every corner, for the worse of the two residue capacitors.
+     - ``converter_loop_gain``
+   * - R17
+     - The buffer relied on an exact external bias current that nothing in the
+       converter supplies.
+     - serious
+     - The bias is made inside the buffer from VREF through a kit rppd
+       resistor into a diode-connected device, and the ibias port is gone.
+     - every buffer and converter row runs with this bias

@@ -1,0 +1,1 @@
+"""lissar measurement and bench code."""

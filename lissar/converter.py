@@ -1,0 +1,323 @@
+"""Whole-converter bench: transistors in ngspice, the control logic in d_cosim."""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PERIOD_NS = 1000 / 12
+FRAME_CYCLES = 12
+FRAMES = 10
+DISCARD = 2
+CODES = 256
+LSB_PER_FS = 128
+FULL_SCALE_V = 1.8
+
+# Differential DC inputs as a share of full scale. The last one is off the
+# 16-code grid, so a wrong LSB step or bridge weight moves its mean code.
+INPUTS = {
+    "minus": -0.75,
+    "zero": 0.0,
+    "plus": 0.75,
+    "off_grid": 40.3 / LSB_PER_FS,
+}
+
+# The +-0.75 runs start at the opposite full scale and step during frame 1, so
+# frame 2 samples a full-scale step with the plates still at the old extreme.
+START = {"minus": 1.0, "plus": -1.0}
+STEP_FRAME = 1
+
+SUPPLY_RAMP_NS = 200
+RESET_RELEASE_NS = 520
+SAMPLE_STEP_NS = 0.5
+
+CONTROLS = ["trk", "trk_top", "cr_on", "ph", "buf_on", "hold", "dac_en", "cmp_clk"]
+CONTROLS += [f"msb{i}" for i in range(14, -1, -1)] + [f"lsb{k}" for k in range(3, -1, -1)]
+DATA = [f"data{b}" for b in range(7, -1, -1)]
+OUTPUTS = CONTROLS + DATA + ["valid"]
+SAVED = ["xip.topp", "xip.topn", "xip.bufp", "xip.bufn", "trk_top", "valid"] + DATA
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_VREF", "SIGNOFF_VCM", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def compile_logic(folder):
+    """Compile the control logic and its d_cosim wrapper for Icarus."""
+    if not shutil.which("iverilog"):
+        raise BenchError("iverilog is not on PATH")
+    target = folder / "lissar_ctrl"
+    sources = [ROOT / "rtl/lissar_ctrl.sv", ROOT / "benches/lissar_ctrl_cosim.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{done.stderr}")
+    return target
+
+
+def input_source(name, vdiff, vcm, sign, first_rise_ns):
+    """PWL of one input pin: ramps with the supply, then steps where the run asks for it."""
+    level = vcm + sign * vdiff / 2
+    points = [(0, 0), (SUPPLY_RAMP_NS, level)]
+    if name in START:
+        before = vcm + sign * START[name] * FULL_SCALE_V / 2
+        step = first_rise_ns + (STEP_FRAME + 0.5) * FRAME_CYCLES * PERIOD_NS
+        points = [(0, 0), (SUPPLY_RAMP_NS, before), (step, before), (step + 1, level)]
+    return "pwl(" + " ".join(f"{t:.3f}n {v:.6f}" for t, v in points) + ")"
+
+
+def deck(env, name, vdiff, logic, data_file, frames=FRAMES):
+    vdd = float(env["SIGNOFF_VDD"])
+    vcm = float(env["SIGNOFF_VCM"])
+    vref = float(env["SIGNOFF_VREF"])
+    ramp = f"{SUPPLY_RAMP_NS}n"
+    first_rise_ns = (int(RESET_RELEASE_NS / PERIOD_NS - 0.5) + 1.5) * PERIOD_NS
+    inp = input_source(name, vdiff, vcm, +1, first_rise_ns)
+    inn = input_source(name, vdiff, vcm, -1, first_rise_ns)
+    stop_ns = RESET_RELEASE_NS + (frames + 0.5) * FRAME_CYCLES * PERIOD_NS
+    threshold = vdd / 2
+
+    ip_ports = " ".join(["inp inn vref clk clk_logic", *CONTROLS, "cmp_p cmp_n vdd 0"])
+    digital_in = "clk_d rst_d cmp_p_d cmp_n_d"
+    digital_out = " ".join(f"{name}_d" for name in OUTPUTS)
+    analog_out = " ".join(OUTPUTS)
+    saved = " ".join(f"v({node})" for node in SAVED)
+
+    return f"""* lissar converter, differential input {vdiff:.6f} V
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/dac.sp
+.include {ROOT}/spice/buffer.sp
+.include {ROOT}/spice/lissar_analog.sp
+* XSPICE devices would cut trtol to 1, which only multiplies the analog time steps.
+.options method=gear xtrtol=7
+
+* supplies and reference, each through 10 ohm onto 1 nF of board decoupling
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 10
+csupply vdd 0 1n
+vreference reference 0 pwl(0 0 {ramp} {vref})
+rreference reference vref 10
+creference vref 0 1n
+
+* 12 MHz clock through 50 ohm
+vclock clock 0 pulse(0 {vdd} {PERIOD_NS / 2:.4f}n 1n 1n {PERIOD_NS / 2 - 1:.4f}n {PERIOD_NS:.4f}n)
+rclock clock clk 50
+
+* inputs through 1 kohm about the common mode
+vinp input_p 0 {inp}
+rinp input_p inp 1k
+vinn input_n 0 {inn}
+rinn input_n inn 1k
+
+* converter
+xip {ip_ports} lissar_analog
+
+* control logic in Icarus
+vreset reset 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {vdd})
+.model to_logic adc_bridge in_low={threshold:.4f} in_high={threshold:.4f}
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+alogic_in [clk_logic reset cmp_p cmp_n] [{digital_in}] to_logic
+alogic [{digital_in}] [{digital_out}] control
+.model control d_cosim simulation="ivlng" sim_args=["{logic}"]
+alogic_out [{digital_out}] [{analog_out}] from_logic
+
+.save {saved}
+.tran {SAMPLE_STEP_NS}n {stop_ns:.1f}n
+.control
+run
+linearize {saved}
+wrdata {data_file} {saved}
+.endc
+.end
+"""
+
+
+def run_one(env, name, vdiff, logic, minutes, frames=FRAMES):
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    data_file = folder / "waves.txt"
+    (folder / "run.sp").write_text(deck(env, name, vdiff, logic, data_file, frames))
+    with open(folder / "run.log", "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = (folder / "run.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode != 0 or bad or not data_file.exists():
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): "
+                         f"{'; '.join(bad[:3]) or 'no data written'}; see {folder / 'run.log'}")
+    return name, data_file
+
+
+def read_waves(path):
+    """Columns of a wrdata file: time, value pairs, one pair a saved vector."""
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 2 * len(SAVED):
+        raise BenchError(f"{path}: {table.shape} is not {len(SAVED)} time-value pairs")
+    waves = {"time": table[:, 0] * 1e9}
+    for index, node in enumerate(SAVED):
+        waves[node.split(".")[-1]] = table[:, 2 * index + 1]
+    return waves
+
+
+def edges(time_ns, wave, threshold, rising):
+    above = wave > threshold
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    return time_ns[index + 1]
+
+
+def at(waves, node, t_ns):
+    return float(np.interp(t_ns, waves["time"], waves[node]))
+
+
+def frames(waves, vdd, count=FRAMES):
+    """Per frame: code, sampled top plates, residue, buffer common mode, lowest top plate."""
+    t = waves["time"]
+    starts = edges(t, waves["trk_top"], vdd / 2, rising=True)
+    samples = edges(t, waves["trk_top"], vdd / 2, rising=False)
+    if len(starts) < count or len(samples) < count:
+        raise BenchError(f"only {len(starts)} track phases in the record, expected {count}")
+
+    rows = []
+    for n in range(count):
+        start = starts[n]
+        sample = samples[samples > start][0]
+        end = start + 11 * PERIOD_NS
+        bits = [at(waves, name, end + PERIOD_NS / 2) > vdd / 2 for name in DATA]
+        code = int("".join("1" if bit else "0" for bit in bits), 2)
+        window = (t > sample + 1) & (t < end)
+        rows.append({
+            "code": code,
+            "valid": at(waves, "valid", end + PERIOD_NS / 2) > vdd / 2,
+            "top_sampled": at(waves, "topp", sample + 10) - at(waves, "topn", sample + 10),
+            "residue": at(waves, "topp", end - 2) - at(waves, "topn", end - 2),
+            "buffer_cm": (at(waves, "bufp", sample - 1) + at(waves, "bufn", sample - 1)) / 2,
+            "top_min": float(min(waves["topp"][window].min(), waves["topn"][window].min())),
+        })
+    return rows
+
+
+def loop_gain(runs, lsb, parity):
+    """Slope of the sampled top plates against the residue held from the frame before.
+
+    The residue capacitors alternate, so frames of one parity share one of them.
+    """
+    held, sampled = [], []
+    for rows in runs.values():
+        for n in range(DISCARD, FRAMES):
+            if n % 2 == parity:
+                held.append(rows[n - 1]["residue"] / lsb)
+                sampled.append(rows[n]["top_sampled"] / lsb)
+    held = np.array(held)
+    sampled = np.array(sampled)
+    spread = held.std()
+    if spread < 0.05:
+        raise BenchError(f"held residues spread over {spread:.3f} LSB only, too little for a slope")
+    return float(np.polyfit(held, sampled, 1)[0])
+
+
+def figures(runs, vdd, vref):
+    lsb = 2 * vref / CODES
+    means = {}
+    for name, rows in runs.items():
+        kept = rows[DISCARD:]
+        if not all(row["valid"] for row in kept):
+            raise BenchError(f"{name}: valid was low when a code was read")
+        means[name] = float(np.mean([row["code"] for row in kept]))
+
+    ideal = INPUTS["plus"] * LSB_PER_FS
+    dc_error = max(abs(means["plus"] - means["zero"] - ideal),
+                   abs(means["minus"] - means["zero"] + ideal))
+    return means, {
+        "dc_error_lsb": dc_error,
+        "offset_lsb": means["zero"] - (CODES - 1) / 2,
+        "loop_gain": min(loop_gain(runs, lsb, 0), loop_gain(runs, lsb, 1)),
+        "top_min_v": min(row["top_min"] for rows in runs.values() for row in rows[DISCARD:]),
+        "off_grid_error_lsb": means["off_grid"] - means["zero"] - INPUTS["off_grid"] * LSB_PER_FS,
+    }, lsb
+
+
+def report(runs, means, values, lsb):
+    for name, share in INPUTS.items():
+        codes = " ".join(str(row["code"]) for row in runs[name])
+        print(f"input {share:+.4f} of full scale: codes {codes}; mean of the last eight {means[name]:.3f}")
+    print("settled residue and buffer output at sampling, LSB, per frame")
+    for name in INPUTS:
+        residue = " ".join(f"{row['residue'] / lsb:+.3f}" for row in runs[name])
+        sampled = " ".join(f"{row['top_sampled'] / lsb:+.3f}" for row in runs[name])
+        common = " ".join(f"{row['buffer_cm']:.4f}" for row in runs[name])
+        print(f"{name}: residue {residue}")
+        print(f"{name}: sampled top plates {sampled}")
+        print(f"{name}: buffer output common mode (V) {common}")
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--minutes", type=float, default=15, help="limit for each ngspice run")
+    parser.add_argument("--only", nargs="+", choices=list(INPUTS),
+                        help="run only these inputs and print their codes, for trial runs")
+    parser.add_argument("--frames", type=int, default=FRAMES, help="conversions a run, for trial runs")
+    args = parser.parse_args(argv)
+
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        logic = compile_logic(folder)
+        print(f"converter at {env['SIGNOFF_CORNER']}: {len(INPUTS)} ngspice runs of {FRAMES} conversions")
+        started = time.time()
+        chosen = args.only or list(INPUTS)
+        with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+            jobs = [pool.submit(run_one, env, name, INPUTS[name] * FULL_SCALE_V, logic,
+                                args.minutes, args.frames) for name in chosen]
+            files = dict(job.result() for job in jobs)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"simulations done in {time.time() - started:.0f} s wall, "
+              f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU minutes for the {len(INPUTS)} runs")
+        vdd = float(env["SIGNOFF_VDD"])
+        runs = {name: frames(read_waves(path), vdd, args.frames) for name, path in files.items()}
+        if args.only or args.frames != FRAMES:
+            lsb = 2 * float(env["SIGNOFF_VREF"]) / CODES
+            for name, rows in runs.items():
+                for n, row in enumerate(rows):
+                    print(f"{name} frame {n}: code {row['code']}, residue {row['residue'] / lsb:+.3f} LSB, "
+                          f"sampled {row['top_sampled'] / lsb:+.3f} LSB, buffer cm {row['buffer_cm']:.4f} V, "
+                          f"lowest top plate {row['top_min']:.4f} V")
+            print("trial run: no figures")
+            return 0
+        means, values, lsb = figures(runs, vdd, float(env["SIGNOFF_VREF"]))
+        report(runs, means, values, lsb)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"converter bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

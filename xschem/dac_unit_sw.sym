@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -100 40 -100 {}
+L 4 40 -100 40 100 {}
+L 4 40 100 -40 100 {}
+L 4 -40 100 -40 -100 {}
+B 5 37.5 -82.5 42.5 -77.5 {name=bot dir=inout}
+B 5 -42.5 -82.5 -37.5 -77.5 {name=bus dir=inout}
+B 5 -42.5 -62.5 -37.5 -57.5 {name=vg dir=in}
+B 5 -42.5 -42.5 -37.5 -37.5 {name=code_b dir=in}
+B 5 -42.5 -22.5 -37.5 -17.5 {name=en dir=in}
+B 5 -42.5 -2.5 -37.5 2.5 {name=en_b dir=in}
+B 5 -42.5 57.5 -37.5 62.5 {name=vref dir=inout}
+B 5 -42.5 77.5 -37.5 82.5 {name=vdd dir=inout}
+B 5 -42.5 97.5 -37.5 102.5 {name=vss dir=inout}
+T {@symname} -30 -120 0 0 0.2 0.2 {}
+T {@name} -30 105 0 0 0.2 0.2 {}
