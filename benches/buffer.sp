@@ -43,7 +43,7 @@ xdrv_cr_on cr_on track_src vdd vss sg13g2_buf_2
 
 * sampler, array at mid-scale, buffer
 x1 inp inn busp busn vgp vgn trk vdd vss sampler
-x2 busp busn vgp vgn topp topn bufp bufn crp crn vct
+x2 busp busn vgp vgn topp topn bufp bufn crp crn
 + vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss
 + dac_en trk_top cr_on ph vref vdd vss dac
 x3 crp crn bufp bufn vct buf_on hold vref vdd vss buffer
@@ -67,11 +67,9 @@ icr1n x2.cr1n 0 pwl(0 0 2n 0 2.5n {residue_charge / 10n} 12.5n {residue_charge /
 .ic v(topp)={vcm} v(topn)={vcm} v(x2.lsbp)={vcm} v(x2.lsbn)={vcm} v(x2.cr1p)={vcm} v(x2.cr1n)={vcm}
 
 * The off OTA leaves its tail and fold nodes on leakage alone, and at -40 C the operating point
-* then fails to converge. A 1 Tohm shunt on every node fixes it and moves the held charges by
-* less than 1 uV over a frame.
+* search then fails. A 1 Tohm shunt on every node and a start from the bias lines' values let it
+* converge. The shunt moves the held charges by less than 1 uV over a frame.
 .options method=gear reltol=1e-4 abstol=1e-11 rshunt=1e12
-
-* Start the operating point search from the bias lines' values, which it misses at -40 C.
 .nodeset v(vct)=0.45 v(x3.xcore.vicm)=0.15 v(x3.xcore.vbn)=0.42 v(x3.xcore.vbp)=0.58
 .nodeset v(x3.xcore.vcp)=0.43 v(x3.xcore.vcn)=0.61 v(bufp)=0.45 v(bufn)=0.45 v(crp)=0.15 v(crn)=0.15
 .control

@@ -5,7 +5,7 @@ Residue buffer loop stability in track
 
 * The held Cr, Cf and the OTA gates float in track, so the inputs get their DC level
 * through inductors from the common mode that charge sharing leaves at fall 11.
-.param input_cm = 0.31
+.param input_cm = 0.29
 * The SC CMFB is open at DC. Its DC equivalent holds the sense node at vbn plus the output
 * common-mode error, scaled by the sense capacitors against the fold-sink gates.
 .param sense_gain = 0.64
@@ -39,7 +39,7 @@ xdrv_cr_on cr_on high_src vdd vss sg13g2_buf_2
 
 * sampler, array, buffer with its loops opened
 x1 inp inn busp busn vgp vgn trk vdd vss sampler
-x2 busp busn vgp vgn topp topn outp outn crp crn vct
+x2 busp busn vgp vgn topp topn outp outn crp crn
 + vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss
 + dac_en trk_top cr_on ph vref vdd vss dac
 x3 crp crn outp outn feedp feedn sense gate vct buf_on hold vref vdd vss buffer_core
@@ -70,9 +70,7 @@ lvgn vgn boost_dc {choke}
 bsense sense_dc 0 v = v(x3.vbn) + sense_gain * ((v(outp) + v(outn)) / 2 - v(vct))
 lsense sense sense_dc {choke}
 
-* The off OTA leaves its tail and fold nodes on leakage alone, and at -40 C the operating point
-* then fails to converge. A 1 Tohm shunt on every node fixes it and moves the held charges by
-* less than 1 uV over a frame.
+* A 1 Tohm shunt on every node helps the operating point search at -40 C.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 * operating point

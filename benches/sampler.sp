@@ -26,7 +26,6 @@ rinn sign inn 1k
 vbuffer buffer 0 {vcm}
 rbufp buffer bufp 100
 rbufn buffer bufn 100
-rvct buffer vct 100
 rcrp buffer crp 1meg
 rcrn buffer crn 1meg
 
@@ -41,7 +40,7 @@ xdrv_dac_en dac_en dac_en_src vdd vss sg13g2_buf_2
 
 * sampler and array
 x1 inp inn busp busn vgp vgn trk vdd vss sampler
-x2 busp busn vgp vgn topp topn bufp bufn crp crn vct
+x2 busp busn vgp vgn topp topn bufp bufn crp crn
 + vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss
 + dac_en trk_top vss vss vref vdd vss dac
 
@@ -53,24 +52,33 @@ cwire_boostn x1.boostn vss 10f
 cwire_basep x1.basep vss 15f
 cwire_basen x1.basen vss 15f
 
-.options method=gear reltol=1e-4
+* Gear stopped with a time step too small at a dac_en edge (ss_cold, ff_cold), so
+* this bench integrates with trap.
+.options method=trap reltol=1e-4
 .control
 save v(topp) v(topn)
 tran 20n 64u
 
-* read each held sample at 280 ns into its frame, on the 20 ns grid
-let top_diff = v(topp) - v(topn)
-linearize top_diff
-let k = 0
-echo "writing samples.txt"
-while k < 64
-  let sample = top_diff[k * 50 + 14]
-  if k = 0
-    echo "$&sample" > samples.txt
-  else
-    echo "$&sample" >> samples.txt
+* write no record if the transient stopped early
+let finish = time[length(time) - 1]
+if finish < 63.9e-6
+  echo "transient stopped at $&finish s, no samples written"
+else
+
+  * read each held sample at 280 ns into its frame, on the 20 ns grid
+  let top_diff = v(topp) - v(topn)
+  linearize top_diff
+  let k = 0
+  echo "writing samples.txt"
+  while k < 64
+    let sample = top_diff[k * 50 + 14]
+    if k = 0
+      echo "$&sample" > samples.txt
+    else
+      echo "$&sample" >> samples.txt
+    end
+    let k = k + 1
   end
-  let k = k + 1
 end
 .endc
 .end

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-# run as a script from the project root, so lissar is found beside benches/
+# find lissar beside benches/ when run as a script
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lissar.spectrum import read_record, thd_dbc  # noqa: E402

@@ -24,7 +24,6 @@ rinn sign inn 1k
 vbuffer buffer 0 {vcm}
 rbufp buffer bufp 100
 rbufn buffer bufn 100
-rvct buffer vct 100
 rcrp buffer crp 1meg
 rcrn buffer crn 1meg
 
@@ -43,7 +42,7 @@ xdrv_dac_en dac_en dac_en_src vdd vss sg13g2_buf_2
 
 * sampler and array
 x1 inp inn busp busn vgp vgn trk vdd vss sampler
-x2 busp busn vgp vgn topp topn bufp bufn crp crn vct
+x2 busp busn vgp vgn topp topn bufp bufn crp crn
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + dac_en trk_top vss vss vref vdd vss dac
 

@@ -20,7 +20,7 @@ FRAMES = 10
 DISCARD = 2
 CODES = 256
 LSB_PER_FS = 128
-FULL_SCALE_V = 1.8
+FULL_SCALE_V = 0.9      # differential peak, so the record spans 1.8 Vpp
 
 # Differential DC inputs as a share of full scale. The last one is off the
 # 16-code grid, so a wrong LSB step or bridge weight moves its mean code.
@@ -31,14 +31,21 @@ INPUTS = {
     "off_grid": 40.3 / LSB_PER_FS,
 }
 
-# The +-0.75 runs start at the opposite full scale and step during frame 1, so
-# frame 2 samples a full-scale step with the plates still at the old extreme.
-START = {"minus": 1.0, "plus": -1.0}
+# The +-0.75 runs start near the opposite full scale and step during frame 1, so
+# frame 2 samples a large step with the plates still near the old extreme. The
+# start stays inside the range, because an overloaded quantizer leaves a
+# residue of many LSB that the loop would carry into the kept frames.
+START = {"minus": 0.99, "plus": -0.99}
 STEP_FRAME = 1
 
 SUPPLY_RAMP_NS = 200
 RESET_RELEASE_NS = 520
 SAMPLE_STEP_NS = 0.5
+
+# Gear with a 1 ns maximum step is the fastest setting that ran most runs
+# through. ngspice still stops now and then with "timestep too small" a few ns
+# after a clock edge, so such a run is repeated once with a finer step.
+MAX_STEPS_NS = (1, 0.5)
 
 CONTROLS = ["trk", "trk_top", "cr_on", "ph", "buf_on", "hold", "dac_en", "cmp_clk"]
 CONTROLS += [f"msb{i}" for i in range(14, -1, -1)] + [f"lsb{k}" for k in range(3, -1, -1)]
@@ -84,7 +91,7 @@ def input_source(name, vdiff, vcm, sign, first_rise_ns):
     return "pwl(" + " ".join(f"{t:.3f}n {v:.6f}" for t, v in points) + ")"
 
 
-def deck(env, name, vdiff, logic, data_file, frames=FRAMES):
+def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEPS_NS[0]):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
     vref = float(env["SIGNOFF_VREF"])
@@ -141,7 +148,7 @@ alogic [{digital_in}] [{digital_out}] control
 alogic_out [{digital_out}] [{analog_out}] from_logic
 
 .save {saved}
-.tran {SAMPLE_STEP_NS}n {stop_ns:.1f}n
+.tran {SAMPLE_STEP_NS}n {stop_ns:.1f}n 0 {max_step_ns}n
 .control
 run
 linearize {saved}
@@ -155,20 +162,28 @@ def run_one(env, name, vdiff, logic, minutes, frames=FRAMES):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     data_file = folder / "waves.txt"
-    (folder / "run.sp").write_text(deck(env, name, vdiff, logic, data_file, frames))
-    with open(folder / "run.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
-    text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad or not data_file.exists():
+    for attempt, max_step in enumerate(MAX_STEPS_NS):
+        if data_file.exists():
+            data_file.unlink()
+        (folder / "run.sp").write_text(deck(env, name, vdiff, logic, data_file, frames, max_step))
+        with open(folder / "run.log", "w") as log:
+            try:
+                done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=minutes * 60)
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+        text = (folder / "run.log").read_text(errors="replace")
+        bad = [line.strip() for line in text.splitlines()
+               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        if done.returncode == 0 and not bad and data_file.exists():
+            return name, data_file
+        stalled = any("timestep too small" in line.lower() for line in bad)
+        if stalled and attempt + 1 < len(MAX_STEPS_NS):
+            print(f"{name}: ngspice stopped with a time step too small at a {max_step} ns maximum step, "
+                  f"repeating with {MAX_STEPS_NS[attempt + 1]} ns", flush=True)
+            continue
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): "
                          f"{'; '.join(bad[:3]) or 'no data written'}; see {folder / 'run.log'}")
-    return name, data_file
 
 
 def read_waves(path):
@@ -214,7 +229,7 @@ def frames(waves, vdd, count=FRAMES):
         rows.append({
             "code": code,
             "valid": at(waves, "valid", end + PERIOD_NS / 2) > vdd / 2,
-            "top_sampled": at(waves, "topp", sample + 10) - at(waves, "topn", sample + 10),
+            "top_sampled": at(waves, "topp", sample - 0.5) - at(waves, "topn", sample - 0.5),
             "residue": at(waves, "topp", end - 2) - at(waves, "topn", end - 2),
             "buffer_cm": (at(waves, "bufp", sample - 1) + at(waves, "bufn", sample - 1)) / 2,
             "top_min": float(min(waves["topp"][window].min(), waves["topn"][window].min())),

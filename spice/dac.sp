@@ -1,7 +1,7 @@
 * Split capacitor DAC
 * Written by spice/dac_netlist.py; edit the script, not this file.
 
-.subckt dac busp busn vgp vgn topp topn bufp bufn crp crn vct msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0 lsb3 lsb2 lsb1 lsb0
+.subckt dac busp busn vgp vgn topp topn bufp bufn crp crn msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0 lsb3 lsb2 lsb1 lsb0
 + dac_en trk_top cr_on ph vref vdd vss
 
 * enable, for 32 unit gates and 8 NAND inputs each way
@@ -115,8 +115,10 @@ xclp1_0 lsbp lbotp1 cap_cmim w=10.0u l=10.0u m=1
 xclp1_1 lsbp lbotp1 cap_cmim w=10.0u l=10.0u m=1
 xlp0 lbotp0 lsb0 en vref vdd vss dac_lsb_sw
 xclp0_0 lsbp lbotp0 cap_cmim w=10.0u l=10.0u m=1
-* P side LSB node reset to Vct in track
-xmrp lsbp trk_top_g vct vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* P side LSB node reset to ground in track
+* Ground, not Vct: the LSB nodes fall by 0.8 V in every frame, and Vct's divider
+* could not return that charge.
+xmrp lsbp trk_top_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * P side top plate to the buffer output in track
 xmtp topp trk_top_g bufp vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 * P side residue capacitors
@@ -188,8 +190,10 @@ xcln1_0 lsbn lbotn1 cap_cmim w=10.0u l=10.0u m=1
 xcln1_1 lsbn lbotn1 cap_cmim w=10.0u l=10.0u m=1
 xln0 lbotn0 lsbn0 en vref vdd vss dac_lsb_sw
 xcln0_0 lsbn lbotn0 cap_cmim w=10.0u l=10.0u m=1
-* N side LSB node reset to Vct in track
-xmrn lsbn trk_top_g vct vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* N side LSB node reset to ground in track
+* Ground, not Vct: the LSB nodes fall by 0.8 V in every frame, and Vct's divider
+* could not return that charge.
+xmrn lsbn trk_top_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * N side top plate to the buffer output in track
 xmtn topn trk_top_g bufn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 * N side residue capacitors

@@ -36,8 +36,10 @@ def side(s, bus, vg, top, buf, cr, code_b, code_lsb):
         for j in range(2 ** k):
             lines.append(f"xcl{s}{k}_{j} lsb{s} lbot{s}{k} cap_cmim w={UNIT}u l={UNIT}u m=1")
 
-    lines.append(f"* {s.upper()} side LSB node reset to Vct in track")
-    lines.append(f"xmr{s} lsb{s} trk_top_g vct vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
+    lines.append(f"* {s.upper()} side LSB node reset to ground in track")
+    lines.append("* Ground, not Vct: the LSB nodes fall by 0.8 V in every frame, and Vct's divider")
+    lines.append("* could not return that charge.")
+    lines.append(f"xmr{s} lsb{s} trk_top_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
 
     lines.append(f"* {s.upper()} side top plate to the buffer output in track")
     lines.append(f"xmt{s} {top} trk_top_g {buf} vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1")
@@ -63,7 +65,7 @@ def netlist():
         "* Split capacitor DAC",
         "* Written by spice/dac_netlist.py; edit the script, not this file.",
         "",
-        f".subckt dac busp busn vgp vgn topp topn bufp bufn crp crn vct {msb} {lsb}",
+        f".subckt dac busp busn vgp vgn topp topn bufp bufn crp crn {msb} {lsb}",
         "+ dac_en trk_top cr_on ph vref vdd vss",
         "",
         "* enable, for 32 unit gates and 8 NAND inputs each way",

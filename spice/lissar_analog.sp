@@ -17,7 +17,7 @@ xtd3 trk_g trk_d2 vdd vss sg13g2_buf_2
 xs inp inn busp busn vgp vgn trk_g vdd vss sampler
 
 * capacitor array
-xdac busp busn vgp vgn topp topn bufp bufn crp crn vct
+xdac busp busn vgp vgn topp topn bufp bufn crp crn
 + msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5 msb4 msb3 msb2 msb1 msb0 lsb3 lsb2 lsb1 lsb0
 + dac_en trk_top cr_on ph vref vdd vss dac
 

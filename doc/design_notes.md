@@ -26,3 +26,64 @@ bench sets xtrtol = 7, which cut the points of one conversion from 4937 to 2721.
 The unit switch cell was also reduced from a NAND and a NOR with three
 switches (11 transistors) to a tri-state plate driver and the bus switch (5),
 with one kit buffer and one inverter for each code bit shared by both sides.
+
+## Converter run stopped at a DAC move
+
+With a maximum time step of 5 ns, the tt converter run stopped with "timestep
+too small" at 1.337 us, 3 ns after a DAC move at fall 9, every time. With 2 ns
+two of the four tt runs stopped the same way, one at a track start and one 3 ns
+after a DAC move. A 1 ns maximum step ran both through (283 s of CPU for the
+first 6.2 us of the worst one), and so did 2 ns with reltol = 5e-4 at more
+cost. The trapezoidal method also ran through, but it put the zero-input
+residue at -2.03 LSB, outside the range a correct conversion can leave, so it
+was not used. The bench uses Gear integration with a 1 ns maximum step.
+
+## Vct pulled down by the LSB-node reset
+
+The LSB nodes were first reset to Vct in track. Every frame they fall by about
+0.8 V when the LSB plates return to ground, and the reset then draws about 2 pC
+from Vct, about 2 uA on average. The Vct divider carries 2 uA through about
+112 kOhm, so Vct fell from 0.45 V to 0.21 V within one frame in the buffer
+bench at tt. The LSB nodes are now reset to ground, which sets the same charge
+on the bridge for both sides, and Vct carries no switched charge.
+
+## Residue buffer
+
+The buffer is a single-stage folded-cascode OTA with a PMOS input pair. Cf = Cu
+runs from each output to the opposite input, which gives
+V(outp) - V(outn) = +G r. During hold the inputs are held at Vicm = VREF/6, the
+outputs at Vct and the CMFB sense node at vbn. Each branch current is switched
+at a drain, so every bias line keeps its voltage while the buffer is off. The
+bias is not self-biased: an rppd from VREF sets the reference current.
+
+- Fold node in triode. The NMOS cascode bias first came from a long-channel
+  diode, whose threshold is lower, so the fold node sat at 0.07 to 0.09 V and
+  the sinks lost half the signal current. The cascode bias is now a replica of
+  the cascode's own length over 0.2 V across an rppd.
+- CMFB on the PMOS sources. Their small transconductance left 30 to 78 mV of
+  output common-mode error at the operating point. The CMFB now drives the
+  fold sinks, at about 1 mS.
+- Finger width changes the current. At the same bias an NMOS gave 1.82 uA/um
+  with 1 um fingers and 2.89 uA/um with 7 um fingers. Every mirrored device now
+  uses its unit finger (1 um NMOS, 2 um PMOS).
+- Mirror drain voltage. The NMOS-to-PMOS mirror ran at a different drain
+  voltage from the sinks, so the mirror ratio moved by up to 30% across
+  corners. Cascoding it to the fold-node voltage left less than 5 mV of output
+  common-mode error at every corner.
+- Zero-current state. Cascoding that mirror from vcn, whose current came from
+  vbp, made a loop that settled with 1 nA of bias. The vcn branch is now fed
+  from VREF.
+- Switching the cascode gates disturbed the 1 uA bias lines by about 0.3 V at
+  every turn-on, and settling at ss_hot was 1.46%. Switching at the drains
+  brought it to 0.82%.
+- Operating point at -40 C. With the OTA off, several nodes are held by leakage
+  alone and the search failed, and the fallback dropped the held residue's
+  initial condition. The buffer benches use a 1 TOhm shunt and a nodeset, and
+  place the residue with a charge pulse.
+- Input common mode from charge sharing. In track the input common mode sits
+  about halfway between the held residue's 0.45 V and Vicm, not at Vicm, which
+  is why the input pair is PMOS.
+
+The loop crosses at 11 MHz at ss_hot, short of the 16 MHz that the plan aimed
+for, while the settling row reads 0.82% against its 2% limit there. The top
+plates sit 22 to 34 mV below VREF/2 in track, and the cause has not been found.
