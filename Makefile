@@ -25,7 +25,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # whole converter at 27 C and 1.2 V
 typical: netlists
 	signoff sim signoff/lissar.toml converter --corner tt | tee build/typical.log
-	@grep -q '^dc_error_lsb = ' build/typical.log
+	@cat build/signoff/lissar.sim.converter/spec/converter/tt/command.log
+	@grep -q 'dc_error_lsb=' build/typical.log
 
 test: netlists
 	$(PYTHON) -m pytest -v tests

@@ -1,4 +1,5 @@
 Sampler and bus switch stress at track start
+* Written by scripts/stress_deck.py from the sampler netlist. Edit the script, not this file.
 
 .include spice/dac.sp
 

@@ -42,10 +42,10 @@ SUPPLY_RAMP_NS = 200
 RESET_RELEASE_NS = 520
 SAMPLE_STEP_NS = 0.5
 
-# Gear with a 1 ns maximum step is the fastest setting that ran most runs
-# through. ngspice still stops now and then with "timestep too small" a few ns
-# after a clock edge, so such a run is repeated once with a finer step.
-MAX_STEPS_NS = (1, 0.5)
+# ngspice stops now and then with "timestep too small" a few ns after a clock
+# edge, when a Newton iterate drives the kit models to NaN. Where it stops moves
+# with the step sequence, so a stopped run is repeated with another maximum step.
+MAX_STEPS_NS = (2, 1, 5, 0.7)
 
 CONTROLS = ["trk", "trk_top", "cr_on", "ph", "buf_on", "hold", "dac_en", "cmp_clk"]
 CONTROLS += [f"msb{i}" for i in range(14, -1, -1)] + [f"lsb{k}" for k in range(3, -1, -1)]
@@ -100,7 +100,6 @@ def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEP
     inp = input_source(name, vdiff, vcm, +1, first_rise_ns)
     inn = input_source(name, vdiff, vcm, -1, first_rise_ns)
     stop_ns = RESET_RELEASE_NS + (frames + 0.5) * FRAME_CYCLES * PERIOD_NS
-    threshold = vdd / 2
 
     ip_ports = " ".join(["inp inn vref clk clk_logic", *CONTROLS, "cmp_p cmp_n vdd 0"])
     digital_in = "clk_d rst_d cmp_p_d cmp_n_d"
@@ -140,7 +139,7 @@ xip {ip_ports} lissar_analog
 
 * control logic in Icarus
 vreset reset 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {vdd})
-.model to_logic adc_bridge in_low={threshold:.4f} in_high={threshold:.4f}
+.model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 alogic_in [clk_logic reset cmp_p cmp_n] [{digital_in}] to_logic
 alogic [{digital_in}] [{digital_out}] control

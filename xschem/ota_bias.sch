@@ -66,10 +66,10 @@ C {devices/lab_pin.sym} 620 200 0 0 {name=l37 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 660 170 2 0 {name=l38 sig_type=std_logic lab=dropp}
 C {devices/lab_pin.sym} 660 200 2 0 {name=l39 sig_type=std_logic lab=vdd}
 T {PMOS cascode replica} 680 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 200 0 0 {name=R5 w=0.5u l=389u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 200 0 0 {name=R5 w=0.5u l=389u model=rppd body=vdd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 170 2 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 230 2 0 {name=l41 sig_type=std_logic lab=dropp}
-T {0.2 V across the source} 1000 240 0 0 0.2 0.2 {}
+T {0.2 V across the source. Body on an n-well at VDD: with the substrate as body, VDD exceeds the model's vmax and ngspice stalls on NaN.} 1000 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 200 0 0 {name=R7 w=0.5u l=584u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 170 2 0 {name=l42 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1280 230 2 0 {name=l43 sig_type=std_logic lab=vcn}

@@ -204,5 +204,6 @@ C {devices/lab_pin.sym} 3520 300 2 0 {name=l190 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 4400 -500 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4400 -530 2 0 {name=l192 sig_type=std_logic lab=boostn}
 C {devices/lab_pin.sym} 4400 -470 2 0 {name=l193 sig_type=std_logic lab=basen}
+T {Written by scripts/sampler_schematic.py. Edit the script, not this file.} 0 -700 0 0 0.3 0.3 {}
 T {P side} 0 -620 0 0 0.3 0.3 {}
 T {N side} 2600 -620 0 0 0.3 0.3 {}

@@ -87,3 +87,42 @@ bias is not self-biased: an rppd from VREF sets the reference current.
 The loop crosses at 11 MHz at ss_hot, short of the 16 MHz that the plan aimed
 for, while the settling row reads 0.82% against its 2% limit there. The top
 plates sit 22 to 34 mV below VREF/2 in track, and the cause has not been found.
+
+## Sampler
+
+Each side has one bootstrapped NMOS switch (8/0.13 um, 4 fingers) from its
+input pin to the sampling bus, with its own booster. The boot capacitor
+(cap_cmim, 26 x 26 um, about 1 pF, about seven times the 150 fF on vg) is
+charged to VDD in hold by a PMOS whose well rides on the boosted node. In track
+a 2 um PMOS connects the boosted node to vg, and vg settles about 0.88 VDD above
+the input. vg also drives the DAC's 16 bus switches.
+
+- Boot capacitor bottom driven to -0.5 V at track start. vg took its charge
+  through the boot capacitor from the floating bottom plate, and the stress
+  bench read 1.82 V across the device that starts the gate switch (tt, 1.32 V).
+  The bottom plate is now held to ground by a 6 um NMOS for 0.25 ns after track
+  starts (trkb_late), and the gate switch was cut from 4 to 2 um.
+- Cascode pull-down at 1.62 V. With the vg pull-down returned to ground, the
+  bottom device pulled the cascode source to 0 V at hold start while vg was
+  still high. The pull-down now returns to the boot capacitor bottom, and a
+  0.5 um PMOS parks the cascode source at VDD in track.
+- Delay inverter kicked to 2.1 V. A delay inverter with 2 um long devices
+  coupled the fast trkb edge onto its own output. The delay now comes from short
+  weak devices driving a MOS capacitor.
+- vg lagging the bottom plate at hold start put 1.42 V between vg and the bottom
+  plate at ss_cold. The pull-up of trkb_late is now a weak 0.3/0.5 um PMOS, so
+  the switch turns on over about 1.3 ns.
+- Cascode source kicked above VDD (1.42 V at ss_cold). A 2/0.5 um PMOS
+  capacitor to VDD now holds that node. An NMOS capacitor to ground was tried
+  first and put its own gate at 1.43 V.
+- Sampler bench stopped at a dac_en edge. With Gear integration ngspice stopped
+  with a time step too small at the dac_en rise of frame 31 (ff_cold) and
+  frame 36 (ss_cold), and raising itl4 to 50 did not help. The sampler bench
+  uses trapezoidal integration, and it writes no record when the transient ends
+  early.
+- Sampler bench too slow. A 0.5 ns print step limited the time step, and 4 us
+  took 3 CPU minutes. The bench uses a 20 ns step and reads the samples from a
+  linearised vector.
+
+The sampler schematic and the stress deck are written by scripts in
+`scripts/`, from one table of sizes and from the sampler netlist.
