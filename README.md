@@ -32,7 +32,32 @@ an integrator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/lissar.toml` on this
+tree, with every block simulated from its schematic (no layout is extracted
+yet) and the logic in d_cosim. The worst value over the corners tt, ss_hot,
+ff_cold and ss_cold is given, with where it occurred. signoff writes the same
+table to `build/signoff/lissar/spec/table.md`.
+
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -102.9 dBc | ss_hot | schematic | met |
+| sampler THD, four mismatch samples | at most -70 dBc | -107.0 dBc | tt, sample 2 | schematic | met |
+| sampler THD, stretch | at most -80 dBc | -107.1 dBc | tt | schematic | met |
+| switch stress at 1.32 V | at most 1.42 V | 1.383 V | ss_hot | schematic | met |
+| residue buffer gain | at least 0.93 | 1.018 | ss_hot | schematic | met |
+| residue buffer settling at 167 ns | at most 2% | 0.84% | ss_hot | schematic | met |
+| buffer phase margin | at least 55 deg | 104.3 deg | tt | schematic | met |
+| CMFB phase margin | at least 55 deg | 117.2 deg | tt | schematic | met |
+| converter DC error at 27 C, 1.2 V | at most 0.75 LSB | 0.125 LSB | tt | schematic | met |
+| converter DC error, every corner | at most 0.75 LSB | 0.25 LSB | ss_hot, ss_cold | schematic | no value at ff_cold (pending) |
+| converter loop gain, worse residue capacitor | at least 0.93 | 1.020 | ss_hot | schematic | no value at ff_cold (pending) |
+| converter offset (reported, not bound) | none | 0.125 LSB | ss_hot | schematic | stretch, no value at ff_cold |
+| model SNDR, model agreement, power, logic bench, reset test, flow | | | | | not built yet (pending) |
+
+At ff_cold the converter's -0.75 run stops in ngspice with "timestep too
+small" at every maximum step that the bench tries, so that corner has no
+converter figure. `signoff/pending` lists it with every part that is not built
+yet, and the run ends SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Tools
 

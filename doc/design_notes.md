@@ -27,16 +27,25 @@ The unit switch cell was also reduced from a NAND and a NOR with three
 switches (11 transistors) to a tri-state plate driver and the bus switch (5),
 with one kit buffer and one inverter for each code bit shared by both sides.
 
-## Converter run stopped at a DAC move
+## Converter runs stop with "timestep too small"
 
-With a maximum time step of 5 ns, the tt converter run stopped with "timestep
-too small" at 1.337 us, 3 ns after a DAC move at fall 9, every time. With 2 ns
-two of the four tt runs stopped the same way, one at a track start and one 3 ns
-after a DAC move. A 1 ns maximum step ran both through (283 s of CPU for the
-first 6.2 us of the worst one), and so did 2 ns with reltol = 5e-4 at more
-cost. The trapezoidal method also ran through, but it put the zero-input
-residue at -2.03 LSB, outside the range a correct conversion can leave, so it
-was not used. The bench uses Gear integration with a 1 ns maximum step.
+Converter runs at tt stopped with "timestep too small" a few ns after a clock
+edge: at a DAC move, at a comparator fire or at a track start. Where a run
+stopped was repeatable for one deck and moved with anything that changed the
+step sequence (the maximum step, the bridge delays, the integration method),
+and a 0.5 ns maximum step did not remove it. With ngspice's debug output the
+failing Newton iterations showed NaN on vdd, with the r3_cmc resistor model
+warning that V(i1,c) exceeded its vmax. The first resistor named was the
+cascode-bias drop resistor from VDD, whose body was the substrate, so VDD alone
+sat near the model's vmax. Its body is now an n-well at VDD. After that change
+the warning moved to other resistors, which only exceed vmax in a runaway
+iterate, so the NaN is not fully explained.
+
+Because the stop point moves with the step sequence, the converter bench
+repeats a stopped run with another maximum step (2, 1, 5, then 0.7 ns), and says
+so in its output. Trapezoidal integration stopped the same way. A hysteresis band
+on the logic's input bridge avoided the stop but fed unknown states to the logic,
+which double-clocked, so it was not used.
 
 ## Vct pulled down by the LSB-node reset
 
@@ -126,3 +135,26 @@ the input. vg also drives the DAC's 16 bus switches.
 
 The sampler schematic and the stress deck are written by scripts in
 `scripts/`, from one table of sizes and from the sampler netlist.
+
+## Top plates dip below ground at the mid-scale load
+
+The converter bench prints the lowest top-plate voltage in each conversion. In
+the signoff run it was -0.093 V at tt, -0.019 V at ss_hot and -0.029 V at
+ss_cold, against the +0.06 V that the plan expected at full scale. The dip lasts
+about 1 ns at fall 2, when dac_en applies mid-scale to plates that floated
+since the end of tracking: the NMOS half of each plate driver turns on before
+the PMOS half, so the plates going to ground lead those going to VREF. The
+codes and residues were not affected at these corners. It is not fixed yet, and
+the fast-hot crossing, where leakage through a forward-biased junction would
+show, has not been run.
+
+## Loop gain above one
+
+The assembled converter measured a loop gain of 1.020 to 1.030 (signoff run,
+tt, ss_hot, ss_cold), and the buffer bench 1.018 to 1.032. The held capacitor's
+node carries its wiring estimate and switch junctions, while Cf is bare, so the
+charge gain exceeds one. A gain above one keeps the noise shaping, but a
+residue left by an overloaded quantizer then grows from frame to frame instead
+of decaying. A bench run that started at the full-scale extreme showed this, so
+the step runs start at 0.99 of full scale. Cf is to be trimmed for a gain near
+0.96.
