@@ -155,6 +155,8 @@ tt, ss_hot, ss_cold), and the buffer bench 1.018 to 1.032. The held capacitor's
 node carries its wiring estimate and switch junctions, while Cf is bare, so the
 charge gain exceeds one. A gain above one keeps the noise shaping, but a
 residue left by an overloaded quantizer then grows from frame to frame instead
-of decaying. A bench run that started at the full-scale extreme showed this, so
-the step runs start at 0.99 of full scale. Cf is to be trimmed for a gain near
+of decaying. An early bench run whose inputs lay beyond full scale, through a
+scaling error in the bench since corrected, showed this: its codes stayed at
+the rails after the input came back in range. The step runs start at 0.99 of
+full scale. Cf is to be trimmed for a gain near
 0.96.
