@@ -7,7 +7,7 @@ figure names the bench and corner that produced it.
 
 The first DAC netlist sized the bridge capacitor for 15 fF of estimated wiring
 on the LSB node (Ca = Cu + Cp_L/15). The weight check on the DAC netlist
-(scratch bench, tt) measured the four LSB steps at 7.84, 3.83, 1.91 and 0.96
+(a deck run at tt outside the repository, not kept) measured the four LSB steps at 7.84, 3.83, 1.91 and 0.96
 LSB, 14.55 LSB in all against 15. The array behaved as if the LSB node carried
 about 90 fF. Ca was resized for that (10.2 um square), and the same check then
 gave 8.08, 3.95, 1.97 and 0.99 LSB, 15.00 in all.
@@ -93,8 +93,7 @@ bias is not self-biased: an rppd from VREF sets the reference current.
   about halfway between the held residue's 0.45 V and Vicm, not at Vicm, which
   is why the input pair is PMOS.
 
-The loop crosses at 11 MHz at ss_hot, short of the 16 MHz that the plan aimed
-for, while the settling row reads 0.82% against its 2% limit there. The top
+The loop crosses at 11 MHz at ss_hot, short of its 16 MHz design target, while the settling row reads 0.82% against its 2% limit there. The top
 plates sit 22 to 34 mV below VREF/2 in track, and the cause has not been found.
 
 ## Sampler
@@ -140,7 +139,8 @@ The sampler schematic and the stress deck are written by scripts in
 
 The converter bench prints the lowest top-plate voltage in each conversion. In
 the signoff run it was -0.093 V at tt, -0.019 V at ss_hot and -0.029 V at
-ss_cold, against the +0.06 V that the plan expected at full scale. The dip lasts
+ss_cold, against the +0.06 V expected at full scale from the array's
+attenuation. The dip lasts
 about 1 ns at fall 2, when dac_en applies mid-scale to plates that floated
 since the end of tracking: the NMOS half of each plate driver turns on before
 the PMOS half, so the plates going to ground lead those going to VREF. The
