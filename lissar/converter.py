@@ -58,6 +58,10 @@ class BenchError(RuntimeError):
     pass
 
 
+def lsb_volts(vref):
+    return 2 * vref / CODES
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
              "SIGNOFF_VREF", "SIGNOFF_VCM", "SIGNOFF_CORNER"]
@@ -255,8 +259,8 @@ def loop_gain(runs, lsb, parity):
     return float(np.polyfit(held, sampled, 1)[0])
 
 
-def figures(runs, vdd, vref):
-    lsb = 2 * vref / CODES
+def figures(runs, vref):
+    lsb = lsb_volts(vref)
     means = {}
     for name, rows in runs.items():
         kept = rows[DISCARD:]
@@ -304,20 +308,20 @@ def main(argv=None):
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
         logic = compile_logic(folder)
-        print(f"converter at {env['SIGNOFF_CORNER']}: {len(INPUTS)} ngspice runs of {FRAMES} conversions")
-        started = time.time()
         chosen = args.only or list(INPUTS)
+        print(f"converter at {env['SIGNOFF_CORNER']}: {len(chosen)} ngspice runs of {args.frames} conversions")
+        started = time.time()
         with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
             jobs = [pool.submit(run_one, env, name, INPUTS[name] * FULL_SCALE_V, logic,
                                 args.minutes, args.frames) for name in chosen]
             files = dict(job.result() for job in jobs)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"simulations done in {time.time() - started:.0f} s wall, "
-              f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU minutes for the {len(INPUTS)} runs")
+              f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU minutes for the {len(chosen)} runs")
         vdd = float(env["SIGNOFF_VDD"])
         runs = {name: frames(read_waves(path), vdd, args.frames) for name, path in files.items()}
         if args.only or args.frames != FRAMES:
-            lsb = 2 * float(env["SIGNOFF_VREF"]) / CODES
+            lsb = lsb_volts(float(env["SIGNOFF_VREF"]))
             for name, rows in runs.items():
                 for n, row in enumerate(rows):
                     print(f"{name} frame {n}: code {row['code']}, residue {row['residue'] / lsb:+.3f} LSB, "
@@ -325,7 +329,7 @@ def main(argv=None):
                           f"lowest top plate {row['top_min']:.4f} V")
             print("trial run: no figures")
             return 0
-        means, values, lsb = figures(runs, vdd, float(env["SIGNOFF_VREF"]))
+        means, values, lsb = figures(runs, float(env["SIGNOFF_VREF"]))
         report(runs, means, values, lsb)
     except (BenchError, OSError, ValueError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)

@@ -124,7 +124,7 @@ def test_loop_gain_takes_the_worse_capacitor_in_both_orders():
             for n in range(1, converter.FRAMES):
                 if n % 2 == weak_parity:
                     rows[n]["top_sampled"] = 0.6 * rows[n - 1]["residue"]
-        values = converter.figures(runs_with_codes(runs), VDD, 0.9)[1]
+        values = converter.figures(runs_with_codes(runs), 0.9)[1]
         assert values["loop_gain"] == pytest.approx(0.6, abs=1e-9)
 
 
@@ -164,7 +164,7 @@ def test_dc_error_takes_the_worse_side_in_both_orders():
         set_codes(runs["minus"], minus)
         set_codes(runs["zero"], [127] * 8)
         set_codes(runs["off_grid"], [167] * 8)
-        means, values, _ = converter.figures(runs, VDD, 0.9)
+        means, values, _ = converter.figures(runs, 0.9)
         assert values["dc_error_lsb"] == pytest.approx(worst, abs=1e-9)
         assert values["offset_lsb"] == pytest.approx(-0.5, abs=1e-12)
         assert values["off_grid_error_lsb"] == pytest.approx(167 - 127 - 40.3, abs=1e-9)
@@ -174,7 +174,7 @@ def test_figures_refuse_a_code_read_while_not_valid():
     runs = runs_with_codes(runs_with_gain(0.95))
     runs["zero"][5]["valid"] = False
     with pytest.raises(converter.BenchError):
-        converter.figures(runs, VDD, 0.9)
+        converter.figures(runs, 0.9)
 
 
 def test_inputs_are_shares_of_the_differential_peak():
