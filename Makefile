@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typical test signoff pending layout model datasheet clean
+.PHONY: all netlists typical test signoff pending crossings layout model datasheet clean
 
 all: netlists
 
@@ -38,6 +38,19 @@ signoff: netlists
 
 pending:
 	@cat signoff/pending
+
+# shortest bench of each block at the crossings, outside CI; a failed bench is logged and the rest go on
+CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
+CROSSING_BENCHES := stress buffer buffer_loop converter_short
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "== crossings: $$bench at $(CROSSING_CORNERS)"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
+	    && echo "$$bench: done" || echo "$$bench: FAILED, see build/crossings/$$bench.log"; \
+	  grep -E '^row |^[a-z_]+ [a-z_]+.*: ' build/crossings/$$bench.log; \
+	done
 
 layout model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
