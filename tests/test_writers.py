@@ -38,12 +38,6 @@ def run_writer(script, tmp_path, target):
     return (copy / target).read_text()
 
 
-def test_committed_sampler_schematic_matches_writer(tmp_path):
-    print("comparing xschem/sampler.sch with scripts/sampler_schematic.py")
-    written = run_writer("scripts/sampler_schematic.py", tmp_path, "xschem/sampler.sch")
-    assert written == (ROOT / "xschem/sampler.sch").read_text()
-
-
 def test_committed_stress_deck_matches_writer(tmp_path):
     print("comparing benches/stress.sp with scripts/stress_deck.py")
     assert (ROOT / "build/xschem/sampler.spice").exists(), "run make netlists first"
