@@ -1,6 +1,7 @@
 Sampler distortion with the DAC as load
 
 .include spice/dac.sp
+.include spice/buffer.sp
 
 .param period = {1 / 12e6}
 .param frame = {12 * period}
@@ -22,13 +23,6 @@ vinn sign 0 sin({vcm} {-amplitude} {fin})
 rinp sigp inp 1k
 rinn sign inn 1k
 
-* buffer output stand-in
-vbuffer buffer 0 {vcm}
-rbufp buffer bufp 100
-rbufn buffer bufn 100
-rcrp buffer crp 1meg
-rcrn buffer crn 1meg
-
 * controls through kit drivers
 * trk is released 3 ns after trk_top, so the top plates open first.
 vtrk_top trk_top_src 0 pulse(0 {vdd} 0 1n 1n {2 * period - 1.5n} {frame})
@@ -38,11 +32,18 @@ xdrv_trk_top trk_top trk_top_src vdd vss sg13g2_buf_2
 xdrv_trk trk trk_src vdd vss sg13g2_buf_2
 xdrv_dac_en dac_en dac_en_src vdd vss sg13g2_buf_2
 
-* sampler and array
+* residue buffer held, outputs at Vct through its own switches
+vhold hold_src 0 {vdd}
+vbuf_on buf_on_src 0 0
+xdrv_hold hold hold_src vdd vss sg13g2_buf_2
+xdrv_buf_on buf_on buf_on_src vdd vss sg13g2_buf_2
+
+* sampler, array and buffer
 x1 inp inn busp busn vgp vgn trk vdd vss sampler
 x2 busp busn vgp vgn topp topn bufp bufn crp crn
 + vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss
 + dac_en trk_top vss vss vref vdd vss dac
+xbuf crp crn bufp bufn vct buf_on hold vref vdd vss buffer
 
 * wiring estimates
 cwire_vgp vgp vss 30f

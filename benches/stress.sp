@@ -2,6 +2,7 @@ Sampler and bus switch stress at track start
 * Written by scripts/stress_deck.py from the sampler netlist. Edit the script, not this file.
 
 .include spice/dac.sp
+.include spice/buffer.sp
 
 .param period = {1 / 12e6}
 .param frame = {12 * period}
@@ -21,13 +22,6 @@ vinn sign 0 {vcm - 0.45}
 rinp sigp inp 1k
 rinn sign inn 1k
 
-* buffer output stand-in
-vbuffer buffer 0 {vcm}
-rbufp buffer bufp 100
-rbufn buffer bufn 100
-rcrp buffer crp 1meg
-rcrn buffer crn 1meg
-
 * controls through kit drivers
 * Code zero puts every P plate at ground and every N plate at VREF, the opposite
 * extremes to the input. dac_en is high from the start, so the first track phase
@@ -41,11 +35,18 @@ xdrv_trk_top trk_top trk_top_src vdd vss sg13g2_buf_2
 xdrv_trk trk trk_src vdd vss sg13g2_buf_2
 xdrv_dac_en dac_en dac_en_src vdd vss sg13g2_buf_2
 
-* sampler and array
+* residue buffer held, outputs at Vct through its own switches
+vhold hold_src 0 {vdd}
+vbuf_on buf_on_src 0 0
+xdrv_hold hold hold_src vdd vss sg13g2_buf_2
+xdrv_buf_on buf_on buf_on_src vdd vss sg13g2_buf_2
+
+* sampler, array and buffer
 x1 inp inn busp busn vgp vgn trk vdd vss sampler
 x2 busp busn vgp vgn topp topn bufp bufn crp crn
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + dac_en trk_top vss vss vref vdd vss dac
+xbuf crp crn bufp bufn vct buf_on hold vref vdd vss buffer
 
 * wiring estimates
 cwire_vgp vgp vss 30f
@@ -54,6 +55,12 @@ cwire_boostp x1.boostp vss 10f
 cwire_boostn x1.boostn vss 10f
 cwire_basep x1.basep vss 15f
 cwire_basen x1.basen vss 15f
+
+* start the floating plates and bus at the common mode
+* Nothing holds the top plates, the bus, the LSB nodes or the residue capacitors in hold, and
+* ngspice's operating point falls back to a transient one unless they start from a set value.
+.ic v(topp)={vcm} v(topn)={vcm} v(busp)={vcm} v(busn)={vcm} v(x2.lsbp)={vcm} v(x2.lsbn)={vcm}
+.ic v(x2.cr1p)={vcm} v(x2.cr2p)={vcm} v(x2.cr1n)={vcm} v(x2.cr2n)={vcm}
 
 .options method=gear reltol=1e-4
 .control
