@@ -39,7 +39,26 @@ signoff: netlists
 pending:
 	@cat signoff/pending
 
-layout model datasheet:
+# sampler layout from the kit's generators, then its DRC, LVS and extraction
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sampler.gds
+	@echo "make layout: DRC and LVS"
+	signoff run signoff/sampler.toml --only drc,lvs
+	@echo "make layout: extracting build/extracted/sampler.spice"
+	signoff extract signoff/sampler.toml sampler
+
+build/layout/sampler.gds: layout/sampler.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "make layout: drawing the sampler in Magic"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@! grep -A3 '^Error' build/layout/magic.log
+	@test -s $@ || { echo "make layout: Magic wrote no $@"; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -25,8 +25,9 @@ xdrv_trk trk trk_src vdd vss sg13g2_buf_2
 x1 inp inn busp busn vgp vgn trk vdd vss sampler
 
 * sampling units, each a 10 x 10 um MIM behind its own bus switch
-* The top plates are tied to ground, so each sample is the charge held on the bottom
-* plates when vg falls. This omits the top-plate switch that samples first in the array.
+* The top plates are tied to ground. In the array the top plates open first and fix the
+* charge, so each sample is read from the bottom plates at that instant, 3 ns before
+* the trk source falls, and the turn-off of the bus switches is left out.
 xsp0 busp vgp botp0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xcp0 vss botp0 cap_cmim w=10.0u l=10.0u m=1
 xsp1 busp vgp botp1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -110,7 +111,7 @@ cwire_busn busn vss 50f
 .options reltol=1e-4
 .control
 save v(botp0) v(botn0)
-tran 20n 64u
+tran 0.5n 64u 0 20n
 
 * write no record if the transient stopped early
 let finish = time[length(time) - 1]
@@ -118,13 +119,13 @@ if finish < 63.9e-6
   echo "transient stopped at $&finish s, no samples written"
 else
 
-  * read each held sample at 280 ns into its frame, on the 20 ns grid
+  * read each sample at 165 ns into its frame, on the 0.5 ns grid
   let held = v(botp0) - v(botn0)
   linearize held
   let k = 0
   echo "writing samples.txt"
   while k < 64
-    let sample = held[k * 50 + 14]
+    let sample = held[k * 2000 + 330]
     if k = 0
       echo "$&sample" > samples.txt
     else

@@ -1,10 +1,5 @@
 # Sampler layout
 
-# Every half is drawn in its own coordinates, P half upwards from the axis, and the
-# N half is the same drawing mirrored about y = 0. Source and drain stubs rise on
-# Metal3 to Metal4 trunks above each device row, gate stubs fall on Metal2 to Metal3
-# trunks below it, and Metal5 risers join the two where a net needs both.
-
 units microns
 set out build/layout
 file mkdir $out
@@ -55,7 +50,7 @@ proc make {name kind args} {
         set device($name,narrow) [expr {[dict get $args nf] == 1 && [dict get $args w] < 1}]
         set sides [expr {$device($name,narrow) ? 0 : 1}]
         magic::gencell sg13g2::$kind $name {*}$args guard 1 glc $sides grc $sides full_metal $sides \
-            conn_gates 1 viasrc 0 viadrn 0 viagate 0 poverlap 1
+            conn_gates 1 viasrc 0 viadrn 0 viagate 0
     }
     select cell $name
     set def [instance list celldef $name]
@@ -102,7 +97,9 @@ proc put {name x y} {
     }
 }
 
-# stubs from one device to its trunks
+# wire one device to its trunks
+# Source and drain stubs rise on Metal3 to Metal4 trunks above the device row, and gate
+# stubs fall on Metal2 to Metal3 trunks below it.
 # The generator's own vias leave Metal2 spacing errors on narrow devices, and its ring
 # sits too close to the gate for the pSD rules unless both gate contacts are drawn. So
 # the devices come with both gate contacts and no vias, and every via is added here.
@@ -158,7 +155,7 @@ proc wire_device {name x y nets gate body} {
     }
 }
 
-# Metal3 stub from a Via2 up to the net's Metal4 trunk
+# rise on Metal3 from a Via2 to the net's Metal4 trunk
 proc rise {net x y} {
     global top
     set yt [dict get $top $net]
@@ -179,6 +176,7 @@ proc reach {net x {side bottom}} {
     }
 }
 
+# draw the trunks noted so far
 proc trunks {} {
     global span top bottom
     foreach key [array names span] {
@@ -195,7 +193,7 @@ proc trunks {} {
     array unset span
 }
 
-# Metal5 riser joining trunks of one net at x
+# join the trunks of one net on a Metal5 riser
 proc riser {net x ys} {
     global top bottom
     set low [expr {[tcl::mathfunc::min {*}$ys]}]
@@ -203,6 +201,7 @@ proc riser {net x ys} {
     rect metal5 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
 }
 
+# drop a via from a trunk to a Metal5 riser
 proc drop {net x side} {
     global top bottom
     if {$side eq "top"} {
@@ -242,13 +241,16 @@ set clock {
     M6 sg13_lv_nmos {w 1 l 0.13 nf 1}   {trkb_late vss} trk_late vss
     M7 sg13_lv_nmos {w 2 l 1 nf 1}      {vss vss}       trk_late vss
 }
+# N half names, and the order of the trunks
+# A supply or a slow net lies between trk and trkb, because the trk edge coupled
+# onto trkb lifts it above VDD.
 set nside {M8 M20 M9 M21 M10 M22 M11 M23 M12 M24 M13 M25 M14 M26 M15 M27 M16 M28 M17 M29 M18 M30 M19 M31}
 set nnets {inp inn busp busn vgp vgn basep basen boostp boostn passp passn cascodep cascoden}
 set halftop {vss vdd inp busp vgp passp cascodep basep boostp}
-set halfbottom {vgp passp cascodep trkb_late trk trkb vdd}
+set halfbottom {vgp passp cascodep trkb_late trkb vdd trk}
 set clocktop {vdd vss trkb trk_late trkb_late}
-set clockbottom {trk trkb trk_late}
-set globals {trk trkb trkb_late vdd vss}
+set clockbottom {trkb trk_late trk}
+set globals {trk vdd trkb trkb_late vss}
 
 # generate the devices
 note "generating devices"
@@ -262,7 +264,7 @@ foreach {name kind size nets gate body} $clock {
 make C1 cap_cmim w 26 l 26
 make C2 cap_cmim w 26 l 26
 
-# clock row on the axis
+# stack the clock trunks about the axis
 set gap 1.2
 set clocktops {}
 set clockbottoms {}
@@ -286,7 +288,7 @@ foreach net $clockbottom {
 }
 set clocktrunks [list $top $bottom]
 
-# half rows above the clock trunks
+# stack the half's gate trunks, device row and channel trunks above them
 set tops {}
 set bottoms {}
 foreach {name kind size nets gate body} $half {
@@ -300,7 +302,7 @@ foreach net [lreverse $halfbottom] {
     dict set halfbottomy $net $y0
     set y0 [expr {$y0 + 0.8}]
 }
-set row [expr {$y0 - 0.8 + 0.8 - [tcl::mathfunc::min {*}$bottoms]}]
+set row [expr {$y0 - [tcl::mathfunc::min {*}$bottoms]}]
 set y0 [expr {$row + [tcl::mathfunc::max {*}$tops] + 0.8}]
 set halftopy {}
 foreach net $halftop {
@@ -309,7 +311,7 @@ foreach net $halftop {
 }
 set ceiling [expr {$y0 - 0.8}]
 
-# x of every half device
+# space the half's devices, its risers and the shared nets
 set x 0
 set placed {}
 foreach {name kind size nets gate body} $half {
@@ -332,6 +334,8 @@ foreach net $globals {
 set x [expr {$x + 1.5}]
 
 # draw each half
+# Each half is drawn in its own coordinates, and the N half is the same drawing
+# mirrored about y = 0.
 proc side {net mirror} {
     global nnets
     if {$mirror && [dict exists $nnets $net]} {
@@ -370,7 +374,7 @@ foreach {label s} {P 1 N -1} {
         riser $net $xr [list [drop $net $xr top] [drop $net $xr bottom]]
     }
 
-    # boot capacitor above the trunks, bottom plate on Metal5, top plate on TopMetal1
+    # place the boot capacitor above the trunks, bottom plate on Metal5, top plate on TopMetal1
     put [expr {$mirror ? "C2" : "C1"}] $capx $capy
     set yb [drop [side basep $mirror] $basex top]
     rect metal5 [expr {$basex - 0.3}] [expr {$yb - 0.2}] [expr {$basex + 0.3}] [expr {$capy - 13.0}]
@@ -399,7 +403,7 @@ foreach {label s} {P 1 N -1} {
     trunks
 }
 
-# clock row
+# draw the clock row
 note "drawing the clock row"
 set sign 1
 lassign $clocktrunks top bottom
@@ -425,7 +429,7 @@ foreach net {trkb trk_late trkb_late} {
 }
 trunks
 
-# shared nets run on Metal5 from the N half to the P half
+# run the shared nets on Metal5 from the N half to the P half
 foreach net $globals {
     set xg [dict get $globalx $net]
     riser $net $xg $globaly($net)

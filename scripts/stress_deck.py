@@ -70,13 +70,9 @@ x2 busp busn vgp vgn topp topn bufp bufn crp crn
 + dac_en trk_top vss vss vref vdd vss dac
 xbuf crp crn bufp bufn vct buf_on hold vref vdd vss buffer
 
-* wiring estimates
+* wiring estimates from the sampler to the array
 cwire_vgp vgp vss 30f
 cwire_vgn vgn vss 30f
-cwire_boostp x1.boostp vss 10f
-cwire_boostn x1.boostn vss 10f
-cwire_basep x1.basep vss 15f
-cwire_basen x1.basen vss 15f
 
 * start the floating plates and bus at the common mode
 * Nothing holds the top plates, the bus, the LSB nodes or the residue capacitors in hold, and
