@@ -42,7 +42,7 @@ pending:
 # sampler layout from the kit's generators, then its DRC, LVS and extraction
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/sampler.gds
+layout: build/layout/sampler.gds build/xschem/sampler.spice
 	@echo "make layout: DRC and LVS"
 	signoff run signoff/sampler.toml --only drc,lvs
 	@echo "make layout: extracting build/extracted/sampler.spice"
