@@ -49,9 +49,9 @@ xbuf crp crn bufp bufn vct buf_on hold vref vdd vss buffer
 cwire_vgp vgp vss 30f
 cwire_vgn vgn vss 30f
 
-* Gear stopped with a time step too small at a dac_en edge (ss_cold, ff_cold), so
-* this bench integrates with trap.
-.options method=trap reltol=1e-4
+* With the residue buffer in hold, trap stopped with a time step too small at the dac_en
+* edge of frame 36 at ss_cold and Gear did not, so this bench integrates with Gear.
+.options method=gear reltol=1e-4
 .control
 save v(topp) v(topn)
 tran 20n 64u
