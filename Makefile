@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
 
 # whole converter at 27 C and 1.2 V
-typical: netlists
+typical: netlists build/layout/sampler.gds
 	signoff sim signoff/lissar.toml converter --corner tt | tee build/typical.log
 	@cat build/signoff/lissar.sim.converter/spec/converter/tt/command.log
 	@grep -q 'dc_error_lsb=' build/typical.log
@@ -31,7 +31,7 @@ typical: netlists
 test: netlists
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists
+signoff: netlists build/layout/sampler.gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
 	done
@@ -52,7 +52,26 @@ crossings: netlists
 	  grep -E '^row |^[a-z_]+ [a-z_]+.*: ' build/crossings/$$bench.log; \
 	done
 
-layout model datasheet:
+# sampler layout from the kit's generators, then its DRC, LVS and extraction
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sampler.gds build/xschem/sampler.spice
+	@echo "make layout: DRC and LVS"
+	signoff run signoff/sampler.toml --only drc,lvs
+	@echo "make layout: extracting build/extracted/sampler.spice"
+	signoff extract signoff/sampler.toml sampler
+
+build/layout/sampler.gds: layout/sampler.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "make layout: drawing the sampler in Magic"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@! grep -A3 '^Error' build/layout/magic.log
+	@test -s $@ || { echo "make layout: Magic wrote no $@"; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
