@@ -31,27 +31,27 @@ INPUTS = {
     "off_grid": 40.3 / LSB_PER_FS,
 }
 
-# The +-0.75 runs start near the opposite full scale and step during frame 1, so
-# frame 2 samples a large step with the plates still near the old extreme. The
-# start stays inside the range, because an overloaded quantizer leaves a
-# residue of many LSB that the loop would carry into the kept frames.
-START = {"minus": 0.99, "plus": -0.99}
-STEP_FRAME = 1
+# The +-0.75 runs start beyond the opposite full scale (0.95 V on one pin, 0 V
+# on the other, 1.056 of full scale) and step after frame 0 samples. Frame 0
+# overloads, frame 1 is the logic's guard frame and is discarded, and frame 2
+# samples the step with the plates still near the old extreme.
+START = {"minus": +1, "plus": -1}
+OVERLOAD_HIGH_V = 0.95
+OVERLOAD_LOW_V = 0.0
+OVERLOAD_CODE = {"minus": CODES - 1, "plus": 0}
+GUARD_FRAME = 1
 
 SUPPLY_RAMP_NS = 200
 RESET_RELEASE_NS = 520
 SAMPLE_STEP_NS = 0.5
 
-# ngspice stops now and then with "timestep too small" a few ns after a clock
-# edge, when a Newton iterate drives the kit models to NaN. Where it stops moves
-# with the step sequence, so a stopped run is repeated with another maximum step.
-MAX_STEPS_NS = (2, 1, 5, 0.7)
+MAX_STEPS_NS = (2,)
 
 CONTROLS = ["trk", "trk_top", "cr_on", "ph", "buf_on", "hold", "dac_en", "cmp_clk"]
 CONTROLS += [f"msb{i}" for i in range(14, -1, -1)] + [f"lsb{k}" for k in range(3, -1, -1)]
 DATA = [f"data{b}" for b in range(7, -1, -1)]
 OUTPUTS = CONTROLS + DATA + ["valid"]
-SAVED = ["xip.topp", "xip.topn", "xip.bufp", "xip.bufn", "trk_top", "valid"] + DATA
+SAVED = ["xip.topp", "xip.topn", "xip.bufp", "xip.bufn", "trk_top", "valid", "cmp_clk", "cmp_p"] + DATA
 
 
 class BenchError(RuntimeError):
@@ -85,12 +85,12 @@ def compile_logic(folder):
 
 
 def input_source(name, vdiff, vcm, sign, first_rise_ns):
-    """PWL of one input pin: ramps with the supply, then steps where the run asks for it."""
+    """PWL of one input pin: ramps with the supply, then steps half way through frame 0 if the run starts overloaded."""
     level = vcm + sign * vdiff / 2
     points = [(0, 0), (SUPPLY_RAMP_NS, level)]
     if name in START:
-        before = vcm + sign * START[name] * FULL_SCALE_V / 2
-        step = first_rise_ns + (STEP_FRAME + 0.5) * FRAME_CYCLES * PERIOD_NS
+        before = OVERLOAD_HIGH_V if sign * START[name] > 0 else OVERLOAD_LOW_V
+        step = first_rise_ns + 0.5 * FRAME_CYCLES * PERIOD_NS
         points = [(0, 0), (SUPPLY_RAMP_NS, before), (step, before), (step + 1, level)]
     return "pwl(" + " ".join(f"{t:.3f}n {v:.6f}" for t, v in points) + ")"
 
@@ -117,8 +117,8 @@ def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEP
 .include {ROOT}/spice/dac.sp
 .include {ROOT}/spice/buffer.sp
 .include {ROOT}/spice/lissar_analog.sp
-* XSPICE devices would cut trtol to 1, which only multiplies the analog time steps.
-.options method=gear xtrtol=7
+* Keep the default truncation tolerance, so every comparator regeneration is resolved.
+.options method=gear
 
 * supplies and reference, each through 10 ohm onto 1 nF of board decoupling
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -161,7 +161,17 @@ wrdata {data_file} {saved}
 """
 
 
-def run_one(env, name, vdiff, logic, minutes, frames=FRAMES):
+def run_ngspice(folder):
+    """Run one deck, and return its exit code and the CPU seconds it took."""
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_one(env, name, vdiff, logic, frames=FRAMES):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     data_file = folder / "waves.txt"
@@ -169,23 +179,20 @@ def run_one(env, name, vdiff, logic, minutes, frames=FRAMES):
         if data_file.exists():
             data_file.unlink()
         (folder / "run.sp").write_text(deck(env, name, vdiff, logic, data_file, frames, max_step))
-        with open(folder / "run.log", "w") as log:
-            try:
-                done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=minutes * 60)
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+        code, cpu_seconds = run_ngspice(folder)
+        print(f"{name}: ngspice at a {max_step} ns maximum step took {cpu_seconds / 60:.1f} CPU minutes",
+              flush=True)
         text = (folder / "run.log").read_text(errors="replace")
         bad = [line.strip() for line in text.splitlines()
                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-        if done.returncode == 0 and not bad and data_file.exists():
+        if code == 0 and not bad and data_file.exists():
             return name, data_file
         stalled = any("timestep too small" in line.lower() for line in bad)
         if stalled and attempt + 1 < len(MAX_STEPS_NS):
-            print(f"{name}: ngspice stopped with a time step too small at a {max_step} ns maximum step, "
+            print(f"{name}: RETRY, ngspice stopped with a time step too small at a {max_step} ns maximum step, "
                   f"repeating with {MAX_STEPS_NS[attempt + 1]} ns", flush=True)
             continue
-        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): "
+        raise BenchError(f"{name}: ngspice failed (exit {code}): "
                          f"{'; '.join(bad[:3]) or 'no data written'}; see {folder / 'run.log'}")
 
 
@@ -194,6 +201,8 @@ def read_waves(path):
     table = np.loadtxt(path)
     if table.ndim != 2 or table.shape[1] != 2 * len(SAVED):
         raise BenchError(f"{path}: {table.shape} is not {len(SAVED)} time-value pairs")
+    if not np.isfinite(table).all():
+        raise BenchError(f"{path}: the record holds values that are not numbers")
     waves = {"time": table[:, 0] * 1e9}
     for index, node in enumerate(SAVED):
         waves[node.split(".")[-1]] = table[:, 2 * index + 1]
@@ -213,8 +222,23 @@ def at(waves, node, t_ns):
     return float(np.interp(t_ns, waves["time"], waves[node]))
 
 
+def decisions(waves, vdd, begin, end):
+    """Each comparator fire in a window: top-plate difference before it, and whether cmp_p rose."""
+    t = waves["time"]
+    fires = edges(t, waves["cmp_clk"], vdd / 2, rising=True)
+    resets = edges(t, waves["cmp_clk"], vdd / 2, rising=False)
+    taken = []
+    for fire in fires[(fires > begin) & (fires < end)]:
+        later = resets[resets > fire]
+        if not len(later):
+            raise BenchError(f"the comparator fire at {fire:.1f} ns has no reset in the record")
+        difference = at(waves, "topp", fire - 1) - at(waves, "topn", fire - 1)
+        taken.append((difference, at(waves, "cmp_p", later[0] - 2) > vdd / 2))
+    return taken
+
+
 def frames(waves, vdd, count=FRAMES):
-    """Per frame: code, sampled top plates, residue, buffer common mode, lowest top plate."""
+    """Per frame: code, sampled top plates, residue, buffer common mode, lowest top plate, decisions."""
     t = waves["time"]
     starts = edges(t, waves["trk_top"], vdd / 2, rising=True)
     samples = edges(t, waves["trk_top"], vdd / 2, rising=False)
@@ -236,6 +260,7 @@ def frames(waves, vdd, count=FRAMES):
             "residue": at(waves, "topp", end - 2) - at(waves, "topn", end - 2),
             "buffer_cm": (at(waves, "bufp", sample - 1) + at(waves, "bufn", sample - 1)) / 2,
             "top_min": float(min(waves["topp"][window].min(), waves["topn"][window].min())),
+            "decisions": decisions(waves, vdd, sample, end),
         })
     return rows
 
@@ -259,8 +284,39 @@ def loop_gain(runs, lsb, parity):
     return float(np.polyfit(held, sampled, 1)[0])
 
 
+def residue_max(runs, lsb):
+    """Largest settled residue of any kept frame, in LSB."""
+    residues = [abs(row["residue"]) / lsb for rows in runs.values() for row in rows[DISCARD:]]
+    if not residues or not np.isfinite(residues).all():
+        raise BenchError("no kept residues, or residues that are not numbers")
+    return float(max(residues))
+
+
+def overload_recovery(runs, means):
+    """Worst distance of the guard frame's code from the kept mean, over the overloaded runs."""
+    worst = 0.0
+    for name, code in OVERLOAD_CODE.items():
+        if name not in runs:
+            raise BenchError(f"no {name} run, so no overload to recover from")
+        first = runs[name][0]["code"]
+        if first != code:
+            raise BenchError(f"{name}: frame 0 gave code {first}, not {code}, so the start did not overload")
+        worst = max(worst, abs(runs[name][GUARD_FRAME]["code"] - means[name]))
+    return worst
+
+
+def decision_against_max(runs):
+    """Largest top-plate difference, in volts, against which a decision was taken."""
+    against = [abs(difference) for rows in runs.values() for row in rows
+               for difference, high in row["decisions"] if high != (difference > 0)]
+    return max(against, default=0.0)
+
+
 def figures(runs, vref):
     lsb = lsb_volts(vref)
+    missing = [name for name in INPUTS if name not in runs]
+    if missing:
+        raise BenchError(f"no run for {', '.join(missing)}")
     means = {}
     for name, rows in runs.items():
         kept = rows[DISCARD:]
@@ -275,8 +331,11 @@ def figures(runs, vref):
         "dc_error_lsb": dc_error,
         "offset_lsb": means["zero"] - (CODES - 1) / 2,
         "loop_gain": min(loop_gain(runs, lsb, 0), loop_gain(runs, lsb, 1)),
-        "top_min_v": min(row["top_min"] for rows in runs.values() for row in rows[DISCARD:]),
+        "top_min_v": min(row["top_min"] for rows in runs.values() for row in rows),
         "off_grid_error_lsb": means["off_grid"] - means["zero"] - INPUTS["off_grid"] * LSB_PER_FS,
+        "residue_max_lsb": residue_max(runs, lsb),
+        "overload_recovery_lsb": overload_recovery(runs, means),
+        "decision_against_max_mv": 1e3 * decision_against_max(runs),
     }, lsb
 
 
@@ -284,6 +343,10 @@ def report(runs, means, values, lsb):
     for name, share in INPUTS.items():
         codes = " ".join(str(row["code"]) for row in runs[name])
         print(f"input {share:+.4f} of full scale: codes {codes}; mean of the last eight {means[name]:.3f}")
+    for name in OVERLOAD_CODE:
+        rows = runs[name]
+        print(f"{name}: overloaded frame 0 gave code {rows[0]['code']}, guard frame {GUARD_FRAME} "
+              f"gave {rows[GUARD_FRAME]['code']}, {rows[GUARD_FRAME]['code'] - means[name]:+.3f} LSB from the kept mean")
     print("settled residue and buffer output at sampling, LSB, per frame")
     for name in INPUTS:
         residue = " ".join(f"{row['residue'] / lsb:+.3f}" for row in runs[name])
@@ -298,7 +361,6 @@ def report(runs, means, values, lsb):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--minutes", type=float, default=15, help="limit for each ngspice run")
     parser.add_argument("--only", nargs="+", choices=list(INPUTS),
                         help="run only these inputs and print their codes, for trial runs")
     parser.add_argument("--frames", type=int, default=FRAMES, help="conversions a run, for trial runs")
@@ -312,8 +374,8 @@ def main(argv=None):
         print(f"converter at {env['SIGNOFF_CORNER']}: {len(chosen)} ngspice runs of {args.frames} conversions")
         started = time.time()
         with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
-            jobs = [pool.submit(run_one, env, name, INPUTS[name] * FULL_SCALE_V, logic,
-                                args.minutes, args.frames) for name in chosen]
+            jobs = [pool.submit(run_one, env, name, INPUTS[name] * FULL_SCALE_V, logic, args.frames)
+                    for name in chosen]
             files = dict(job.result() for job in jobs)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"simulations done in {time.time() - started:.0f} s wall, "
@@ -324,9 +386,11 @@ def main(argv=None):
             lsb = lsb_volts(float(env["SIGNOFF_VREF"]))
             for name, rows in runs.items():
                 for n, row in enumerate(rows):
+                    against = 1e3 * decision_against_max({name: [row]})
                     print(f"{name} frame {n}: code {row['code']}, residue {row['residue'] / lsb:+.3f} LSB, "
                           f"sampled {row['top_sampled'] / lsb:+.3f} LSB, buffer cm {row['buffer_cm']:.4f} V, "
-                          f"lowest top plate {row['top_min']:.4f} V")
+                          f"lowest top plate {row['top_min']:.4f} V, "
+                          f"largest input against a decision {against:.2f} mV")
             print("trial run: no figures")
             return 0
         means, values, lsb = figures(runs, float(env["SIGNOFF_VREF"]))
