@@ -45,7 +45,11 @@ SUPPLY_RAMP_NS = 200
 RESET_RELEASE_NS = 520
 SAMPLE_STEP_NS = 0.5
 
-MAX_STEPS_NS = (2,)
+# ngspice retries a step that failed Newton from the failed iterate, where the
+# kit's OSDI models are evaluated again, so once an iterate reaches NaN no step
+# size recovers. The deck avoids such failures. Should one still stop a run, it
+# is repeated once with a 1 ns maximum step, and the output says so.
+MAX_STEPS_NS = (2, 1)
 
 CONTROLS = ["trk", "trk_top", "cr_on", "ph", "buf_on", "hold", "dac_en", "cmp_clk"]
 CONTROLS += [f"msb{i}" for i in range(14, -1, -1)] + [f"lsb{k}" for k in range(3, -1, -1)]
@@ -85,7 +89,7 @@ def compile_logic(folder):
 
 
 def input_source(name, vdiff, vcm, sign, first_rise_ns):
-    """PWL of one input pin: ramps with the supply, then steps half way through frame 0 if the run starts overloaded."""
+    """PWL of one input pin: ramps with the supply, and an overloaded start steps half way through frame 0."""
     level = vcm + sign * vdiff / 2
     points = [(0, 0), (SUPPLY_RAMP_NS, level)]
     if name in START:
@@ -117,8 +121,10 @@ def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEP
 .include {ROOT}/spice/dac.sp
 .include {ROOT}/spice/buffer.sp
 .include {ROOT}/spice/lissar_analog.sp
-* Keep the default truncation tolerance, so every comparator regeneration is resolved.
-.options method=gear
+* The comparator's and the kit cells' inner nodes hold a few fC, below the
+* default 10 fC charge tolerance, so the truncation check would let a
+* regeneration fall inside one long step. Keep trtol at its default for the same reason.
+.options method=gear chgtol=1e-15
 
 * supplies and reference, each through 10 ohm onto 1 nF of board decoupling
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -144,7 +150,9 @@ xip {ip_ports} lissar_analog
 * control logic in Icarus
 vreset reset 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {vdd})
 .model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}
-.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+* Logic outputs switch in 50 ps, like a kit flip-flop into a short wire. A 1 ns
+* ramp let the cells behind a bridge switch inside one long step, where Newton failed.
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 alogic_in [clk_logic reset cmp_p cmp_n] [{digital_in}] to_logic
 alogic [{digital_in}] [{digital_out}] control
 .model control d_cosim simulation="ivlng" sim_args=["{logic}"]
@@ -167,6 +175,7 @@ def run_ngspice(folder):
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
+    # wait4 reaps the child itself, so Popen must be given its exit code
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 
@@ -187,10 +196,12 @@ def run_one(env, name, vdiff, logic, frames=FRAMES):
                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
         if code == 0 and not bad and data_file.exists():
             return name, data_file
-        stalled = any("timestep too small" in line.lower() for line in bad)
+        stalled = [line for line in bad if "timestep too small" in line.lower()]
         if stalled and attempt + 1 < len(MAX_STEPS_NS):
-            print(f"{name}: RETRY, ngspice stopped with a time step too small at a {max_step} ns maximum step, "
-                  f"repeating with {MAX_STEPS_NS[attempt + 1]} ns", flush=True)
+            stopped = folder / f"run_stopped_{max_step}ns.log"
+            (folder / "run.log").replace(stopped)
+            print(f"{name}: RETRY, ngspice stopped with a time step too small at a {max_step} ns maximum step "
+                  f"({stalled[0]}; see {stopped}), repeating with {MAX_STEPS_NS[attempt + 1]} ns", flush=True)
             continue
         raise BenchError(f"{name}: ngspice failed (exit {code}): "
                          f"{'; '.join(bad[:3]) or 'no data written'}; see {folder / 'run.log'}")
@@ -334,7 +345,6 @@ def figures(runs, vref):
         "top_min_v": min(row["top_min"] for rows in runs.values() for row in rows),
         "off_grid_error_lsb": means["off_grid"] - means["zero"] - INPUTS["off_grid"] * LSB_PER_FS,
         "residue_max_lsb": residue_max(runs, lsb),
-        "overload_recovery_lsb": overload_recovery(runs, means),
         "decision_against_max_mv": 1e3 * decision_against_max(runs),
     }, lsb
 
@@ -345,8 +355,9 @@ def report(runs, means, values, lsb):
         print(f"input {share:+.4f} of full scale: codes {codes}; mean of the last eight {means[name]:.3f}")
     for name in OVERLOAD_CODE:
         rows = runs[name]
-        print(f"{name}: overloaded frame 0 gave code {rows[0]['code']}, guard frame {GUARD_FRAME} "
-              f"gave {rows[GUARD_FRAME]['code']}, {rows[GUARD_FRAME]['code'] - means[name]:+.3f} LSB from the kept mean")
+        print(f"{name}: frame 0, started beyond full scale, gave code {rows[0]['code']} "
+              f"({OVERLOAD_CODE[name]} expected); guard frame {GUARD_FRAME} gave {rows[GUARD_FRAME]['code']}, "
+              f"{rows[GUARD_FRAME]['code'] - means[name]:+.3f} LSB from the kept mean")
     print("settled residue and buffer output at sampling, LSB, per frame")
     for name in INPUTS:
         residue = " ".join(f"{row['residue'] / lsb:+.3f}" for row in runs[name])
@@ -395,6 +406,9 @@ def main(argv=None):
             return 0
         means, values, lsb = figures(runs, float(env["SIGNOFF_VREF"]))
         report(runs, means, values, lsb)
+
+        # Check the overloaded starts last, so a failed start leaves the other figures in the log
+        print(f"overload_recovery_lsb = {overload_recovery(runs, means):.6g}")
     except (BenchError, OSError, ValueError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1
