@@ -338,10 +338,12 @@ def figures(runs, vref):
     ideal = INPUTS["plus"] * LSB_PER_FS
     dc_error = max(abs(means["plus"] - means["zero"] - ideal),
                    abs(means["minus"] - means["zero"] + ideal))
+    gains = [loop_gain(runs, lsb, parity) for parity in (0, 1)]
     return means, {
         "dc_error_lsb": dc_error,
         "offset_lsb": means["zero"] - (CODES - 1) / 2,
-        "loop_gain": min(loop_gain(runs, lsb, 0), loop_gain(runs, lsb, 1)),
+        "loop_gain": min(gains),
+        "loop_gain_max": max(gains),
         "top_min_v": min(row["top_min"] for rows in runs.values() for row in rows),
         "off_grid_error_lsb": means["off_grid"] - means["zero"] - INPUTS["off_grid"] * LSB_PER_FS,
         "residue_max_lsb": residue_max(runs, lsb),
@@ -407,8 +409,12 @@ def main(argv=None):
         means, values, lsb = figures(runs, float(env["SIGNOFF_VREF"]))
         report(runs, means, values, lsb)
 
-        # Check the overloaded starts last, so a failed start leaves the other figures in the log
-        print(f"overload_recovery_lsb = {overload_recovery(runs, means):.6g}")
+        # Check the overloaded starts last. A start that did not overload gives no
+        # recovery figure, so that row fails while the other figures still count.
+        try:
+            print(f"overload_recovery_lsb = {overload_recovery(runs, means):.6g}")
+        except BenchError as error:
+            print(f"no overload_recovery_lsb: {error}")
     except (BenchError, OSError, ValueError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1

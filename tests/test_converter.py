@@ -157,7 +157,7 @@ def test_loop_gain_recovers_slope_and_sign():
         assert converter.loop_gain(runs_with_gain(-0.95), LSB, parity) == pytest.approx(-0.95, abs=1e-9)
 
 
-def test_loop_gain_takes_the_worse_capacitor_in_both_orders():
+def test_loop_gain_takes_each_capacitor_in_both_orders():
     for weak_parity in (0, 1):
         runs = runs_with_gain(0.97)
         for rows in runs.values():
@@ -166,6 +166,7 @@ def test_loop_gain_takes_the_worse_capacitor_in_both_orders():
                     rows[n]["top_sampled"] = 0.6 * rows[n - 1]["residue"]
         values = converter.figures(runs_with_codes(runs), 0.9)[1]
         assert values["loop_gain"] == pytest.approx(0.6, abs=1e-9)
+        assert values["loop_gain_max"] == pytest.approx(0.97, abs=1e-9)
 
 
 def test_loop_gain_refuses_residues_without_spread():
