@@ -16,8 +16,11 @@ xota crp crn gate vbp vbn vcp vcn on outp outn vdd vss ota
 xcmfb outp outn vbn hold_g sense vss cmfb
 
 * feedback capacitors, bottom plates on the outputs
-xcfp crn feedp cap_cmim w=10.0u l=10.0u m=1
-xcfn crp feedn cap_cmim w=10.0u l=10.0u m=1
+* Cf is 10.34 um square, 7% over Cu, for a loop gain near 0.96. The held Cr node carries its
+* wiring and two switch junctions while Cf is bare, so Cf = Cu gave a gain of 1.02 to 1.03,
+* where a residue left by an overload grows from frame to frame.
+xcfp crn feedp cap_cmim w=10.34u l=10.34u m=1
+xcfn crp feedn cap_cmim w=10.34u l=10.34u m=1
 
 * input hold at Vicm
 xmhip crp hold_g vicm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
