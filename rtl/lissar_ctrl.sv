@@ -23,6 +23,8 @@ module lissar_ctrl (
     localparam logic [3:0]  LAST_CYCLE = 4'd11;
     localparam logic [3:0]  IDLE = 4'd15;
     localparam logic [7:0]  MID_CODE = 8'h80;
+    localparam logic [7:0]  LOW_RAIL = 8'h00;
+    localparam logic [7:0]  HIGH_RAIL = 8'hff;
 
     // Cycle counter and rising-edge controls
     logic [3:0] cycle;
@@ -31,6 +33,7 @@ module lissar_ctrl (
     logic       cr_active;
     logic [7:0] word;
     logic       word_valid;
+    logic       guard;
 
     // Falling-edge controls and code registers
     logic        holding;
@@ -88,6 +91,7 @@ module lissar_ctrl (
             cr_active   <= 1'b0;
             word        <= 8'd0;
             word_valid  <= 1'b0;
+            guard       <= 1'b0;
         end else begin
             cycle <= next_cycle;
             case (next_cycle)
@@ -96,13 +100,18 @@ module lissar_ctrl (
                     buf_request <= 1'b1;
                     cr_active   <= 1'b1;
                     word_valid  <= 1'b0;
+                    guard       <= 1'b0;
                 end
                 4'd2: track <= 1'b0;
                 4'd3: buf_request <= 1'b0;
+                // A code at either rail may leave a residue of many LSB. Hold the buffer
+                // through the ph toggle to reset the incoming residue capacitor, so the
+                // next frame feeds back none.
                 LAST_CYCLE: begin
                     cr_active  <= 1'b0;
                     word       <= code;
                     word_valid <= 1'b1;
+                    guard      <= (code == LOW_RAIL) || (code == HIGH_RAIL);
                 end
                 default: ;
             endcase
@@ -144,17 +153,19 @@ module lissar_ctrl (
     assign trk_top = track;
     assign cr_on   = cr_active;
     assign ph      = phase;
-    assign hold    = holding;
     assign dac_en  = dac_enable;
     assign msb     = units;
     assign lsb     = code[3:0];
     assign data    = word;
     assign valid   = word_valid;
 
-    // Each gate sees one input change at a time, so neither output glitches.
-    // buf_request falls at rise 3 while hold is high, and fire_window changes
-    // only while clk is low.
-    assign buf_on  = buf_request & ~holding;
+    // Keep the gate outputs free of glitches. guard rises at rise 11 while
+    // holding is high and falls at rise 0 after holding has fallen, and
+    // buf_request falls at rise 3 while hold is high. After a guard frame hold
+    // falls as buf_request rises, and both take buf_on towards high, so its
+    // only edge is the rising one. fire_window changes only while clk is low.
+    assign hold    = holding | guard;
+    assign buf_on  = buf_request & ~hold;
     assign cmp_clk = clk & fire_window;
 
 endmodule

@@ -97,9 +97,14 @@ module tb_lissar_ctrl;
     int  fires = 0;
     int  ph_toggles = 0;
     bit  frame_done = 1'b0;
+    bit  guarded = 1'b0;
+    int  guard_frames = 0;
 
     // Keep the monitors quiet while the reset is asserted
     wire monitoring = (rst_n === 1'b1);
+
+    always @(negedge rst_n)
+        guarded = 1'b0;
 
     // Check for unknown outputs on every clock edge
     always @(clk) begin
@@ -156,10 +161,11 @@ module tb_lissar_ctrl;
         end
     end
 
+    // hold follows dac_en, except that a code at either rail keeps it high until rise 0
     always @(dac_en) begin
         #0.001;
         if (monitoring)
-            check(dac_en === hold, "dac_en differs from hold");
+            check(hold === (dac_en | guarded), $sformatf("hold %b with dac_en %b after data %0d", hold, dac_en, data));
     end
 
     always @(posedge buf_on) begin
@@ -211,10 +217,17 @@ module tb_lissar_ctrl;
         else if (monitoring) begin
             hold_fall = hold_changed;
             #0.001;
-            check(cr_on === 1'b0 && cr_fall < hold_fall && cr_fall > hold_rise,
-                  "hold fell before cr_on");
-            check(near(hold_fall - hold_rise, 9.0 * PERIOD),
-                  $sformatf("hold high for %0.3f ns", hold_fall - hold_rise));
+            check(cr_fall < hold_fall && cr_fall > hold_rise, "hold fell before cr_on");
+            if (guarded) begin
+                check(near(hold_fall - hold_rise, 9.5 * PERIOD),
+                      $sformatf("guard: hold high for %0.3f ns", hold_fall - hold_rise));
+                check(trk === 1'b1 && near(trk_change, hold_fall) && buf_on === 1'b1 && cr_on === 1'b1,
+                      "guard: hold did not fall at rise 0 with buf_on rising");
+            end else begin
+                check(cr_on === 1'b0, "hold fell while cr_on was high");
+                check(near(hold_fall - hold_rise, 9.0 * PERIOD),
+                      $sformatf("hold high for %0.3f ns", hold_fall - hold_rise));
+            end
         end
     end
 
@@ -223,8 +236,13 @@ module tb_lissar_ctrl;
         if (monitoring) begin
             ph_toggles++;
             #0.001;
-            check(hold === 1'b0 && hold_fall <= ph_changed && hold_fall > hold_rise,
-                  "ph toggled before hold fell");
+            if (guarded) begin
+                guard_frames++;
+                check(hold === 1'b1 && buf_on === 1'b0 && hold_rise < cr_fall,
+                      "guard: hold was not high across the ph toggle");
+            end else
+                check(hold === 1'b0 && hold_fall <= ph_changed && hold_fall > hold_rise,
+                      "ph toggled before hold fell");
             check(cr_on === 1'b0 && cr_fall < ph_changed, "ph toggled while cr_on was high");
         end
     end
@@ -234,6 +252,8 @@ module tb_lissar_ctrl;
         if (monitoring && valid) begin
             valid_rise = $realtime;
             frame_done = 1'b1;
+            #0.001;
+            guarded = (data === 8'd0) || (data === 8'd255);
             check(near(valid_rise - frame_start, 11.0 * PERIOD), "valid is not at rise 11");
             check(fires == 8, $sformatf("%0d comparator fires in the frame", fires));
         end else if (monitoring) begin
@@ -267,6 +287,25 @@ module tb_lissar_ctrl;
         check(data === 8'(expected), $sformatf("data %0d, expected %0d", data, expected));
         $display("frame %-22s vin %9.3f LSB  data %3d  expected %3d  (%0d checks passed, %0d failed)",
                  label, level, data, expected, passed, failed);
+    endtask
+
+    // Convert, then check that the ph toggle after the word is guarded only at a rail
+    task automatic convert_guard(input real level, input string label, input bit trip);
+        int counted = guard_frames;
+        convert(level, label);
+
+        @(ph);
+        #0.002;
+        check(hold === trip, $sformatf("guard: hold %b across the ph toggle after data %0d", hold, data));
+        check(guard_frames - counted == int'(trip), "guard: toggle not counted as expected");
+
+        @(posedge trk);
+        #0.002;
+        check(hold === 1'b0 && buf_on === 1'b1 && cr_on === 1'b1, "guard: frame did not start as usual");
+        if (trip)
+            check(near(hold_fall, trk_rise), "guard: hold did not fall at rise 0");
+        else
+            check(near(trk_rise - hold_fall, HALF), "guard: hold did not fall at fall 11");
     endtask
 
     task automatic release_reset();
@@ -306,6 +345,19 @@ module tb_lissar_ctrl;
         undecided = 1'b0;
         convert(50.0, "decided again");
 
+        // A guard frame's own code decides the next toggle, so a second rail code
+        // guards again and any other code resumes the feedback
+        $display("tb_lissar_ctrl: overload guard");
+        convert_guard(300.0, "guard high rail", 1'b1);
+        convert_guard(20.3, "guard frame", 1'b0);
+        convert_guard(-300.0, "guard low rail", 1'b1);
+        convert_guard(-126.5, "code 1", 1'b0);
+        convert_guard(126.5, "code 254", 1'b0);
+        convert_guard(127.5, "code 255", 1'b1);
+        convert_guard(400.0, "rail again", 1'b1);
+        convert_guard(-127.5, "code 0", 1'b1);
+        convert_guard(0.0, "resumed", 1'b0);
+
         $display("tb_lissar_ctrl: reset in mid-frame");
         @(posedge trk);
         #(6.3 * PERIOD);
@@ -318,6 +370,7 @@ module tb_lissar_ctrl;
         convert(-42.3, "after reset");
         convert(42.8, "after reset");
 
+        $display("tb_lissar_ctrl: %0d guard frames", guard_frames);
         $display("tb_lissar_ctrl: %0d checks passed, %0d failed", passed, failed);
         $display("tb_lissar_ctrl: finished");
         $finish;

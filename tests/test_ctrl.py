@@ -37,7 +37,12 @@ def test_bench_in_icarus(tmp_path):
     assert passed > 1000, output
 
     # Every DC input and special frame reports its word
-    assert len(re.findall(r"^frame ", output, re.MULTILINE)) == 25, output
+    assert len(re.findall(r"^frame ", output, re.MULTILINE)) == 34, output
+
+    # Count the guarded ph toggles: seven rail codes before the guard section, five in it
+    guards = re.search(r"tb_lissar_ctrl: (\d+) guard frames", output)
+    assert guards, output
+    assert int(guards.group(1)) == 12, output
 
 
 def test_cosim_wrapper_compiles(tmp_path):
