@@ -5,8 +5,13 @@
 + dac_en trk_top cr_on ph vref vdd vss
 
 * enable, for 32 unit gates and 8 NAND inputs each way
-xen en dac_en vdd vss sg13g2_buf_8
+* en rises a delay cell after en_b falls and falls with it. The PMOS halves pull up from
+* VREF with little overdrive, and when the NMOS halves led them at the mid-scale load the
+* top plates dipped below ground.
 xenb en_b dac_en vdd vss sg13g2_inv_8
+xend dac_en_d dac_en vdd vss sg13g2_dlygate4sd3_1
+xenn en_n dac_en dac_en_d vdd vss sg13g2_nand2_1
+xen en en_n vdd vss sg13g2_inv_8
 
 * code drivers
 * A unit's plate driver inverts, so the P unit takes the complement and the N unit the bit.

@@ -11,6 +11,7 @@ LSB_WIRE_FF = 15       # estimated parasitic on each LSB node (MIM top plates, s
 LSB_NODE_FF = 90
 BUS_WIRE_FF = 50       # estimated sampling bus wiring
 CR_WIRE_FF = 5         # estimated wiring on each residue capacitor node
+ENABLE_DELAY = "sg13g2_dlygate4sd3_1"   # NMOS halves of the plate drivers after the PMOS halves
 
 
 def bridge_side_um():
@@ -69,8 +70,13 @@ def netlist():
         "+ dac_en trk_top cr_on ph vref vdd vss",
         "",
         "* enable, for 32 unit gates and 8 NAND inputs each way",
-        "xen en dac_en vdd vss sg13g2_buf_8",
+        "* en rises a delay cell after en_b falls and falls with it. The PMOS halves pull up from",
+        "* VREF with little overdrive, and when the NMOS halves led them at the mid-scale load the",
+        "* top plates dipped below ground.",
         "xenb en_b dac_en vdd vss sg13g2_inv_8",
+        f"xend dac_en_d dac_en vdd vss {ENABLE_DELAY}",
+        "xenn en_n dac_en dac_en_d vdd vss sg13g2_nand2_1",
+        "xen en en_n vdd vss sg13g2_inv_8",
         "",
         "* code drivers",
         "* A unit's plate driver inverts, so the P unit takes the complement and the N unit the bit.",
