@@ -15,21 +15,23 @@ xen en en_n vdd vss sg13g2_inv_8
 
 * code drivers
 * A unit's plate driver inverts, so the P unit takes the complement and the N unit the bit.
-xmsbd0 msbd0 msb0 vdd vss sg13g2_buf_1
-xmsbd1 msbd1 msb1 vdd vss sg13g2_buf_1
-xmsbd2 msbd2 msb2 vdd vss sg13g2_buf_1
-xmsbd3 msbd3 msb3 vdd vss sg13g2_buf_1
-xmsbd4 msbd4 msb4 vdd vss sg13g2_buf_1
-xmsbd5 msbd5 msb5 vdd vss sg13g2_buf_1
-xmsbd6 msbd6 msb6 vdd vss sg13g2_buf_1
-xmsbd7 msbd7 msb7 vdd vss sg13g2_buf_1
-xmsbd8 msbd8 msb8 vdd vss sg13g2_buf_1
-xmsbd9 msbd9 msb9 vdd vss sg13g2_buf_1
-xmsbd10 msbd10 msb10 vdd vss sg13g2_buf_1
-xmsbd11 msbd11 msb11 vdd vss sg13g2_buf_1
-xmsbd12 msbd12 msb12 vdd vss sg13g2_buf_1
-xmsbd13 msbd13 msb13 vdd vss sg13g2_buf_1
-xmsbd14 msbd14 msb14 vdd vss sg13g2_buf_1
+* Each bit passes a delay cell so that at fall 11 the drivers are off before the
+* mid-scale reload reaches them. Without it the NMOS halves moved the top plates below ground.
+xmsbd0 msbd0 msb0 vdd vss sg13g2_dlygate4sd3_1
+xmsbd1 msbd1 msb1 vdd vss sg13g2_dlygate4sd3_1
+xmsbd2 msbd2 msb2 vdd vss sg13g2_dlygate4sd3_1
+xmsbd3 msbd3 msb3 vdd vss sg13g2_dlygate4sd3_1
+xmsbd4 msbd4 msb4 vdd vss sg13g2_dlygate4sd3_1
+xmsbd5 msbd5 msb5 vdd vss sg13g2_dlygate4sd3_1
+xmsbd6 msbd6 msb6 vdd vss sg13g2_dlygate4sd3_1
+xmsbd7 msbd7 msb7 vdd vss sg13g2_dlygate4sd3_1
+xmsbd8 msbd8 msb8 vdd vss sg13g2_dlygate4sd3_1
+xmsbd9 msbd9 msb9 vdd vss sg13g2_dlygate4sd3_1
+xmsbd10 msbd10 msb10 vdd vss sg13g2_dlygate4sd3_1
+xmsbd11 msbd11 msb11 vdd vss sg13g2_dlygate4sd3_1
+xmsbd12 msbd12 msb12 vdd vss sg13g2_dlygate4sd3_1
+xmsbd13 msbd13 msb13 vdd vss sg13g2_dlygate4sd3_1
+xmsbd14 msbd14 msb14 vdd vss sg13g2_dlygate4sd3_1
 xmsbb0 msbb0 msbd0 vdd vss sg13g2_inv_1
 xmsbb1 msbb1 msbd1 vdd vss sg13g2_inv_1
 xmsbb2 msbb2 msbd2 vdd vss sg13g2_inv_1

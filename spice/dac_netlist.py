@@ -11,7 +11,7 @@ LSB_WIRE_FF = 15       # estimated parasitic on each LSB node (MIM top plates, s
 LSB_NODE_FF = 90
 BUS_WIRE_FF = 50       # estimated sampling bus wiring
 CR_WIRE_FF = 5         # estimated wiring on each residue capacitor node
-ENABLE_DELAY = "sg13g2_dlygate4sd3_1"   # NMOS halves of the plate drivers after the PMOS halves
+ENABLE_DELAY = "sg13g2_dlygate4sd3_1"   # plate drivers' NMOS halves after their PMOS halves, codes after dac_en
 
 
 def bridge_side_um():
@@ -80,8 +80,10 @@ def netlist():
         "",
         "* code drivers",
         "* A unit's plate driver inverts, so the P unit takes the complement and the N unit the bit.",
+        "* Each bit passes a delay cell so that at fall 11 the drivers are off before the",
+        "* mid-scale reload reaches them. Without it the NMOS halves moved the top plates below ground.",
     ]
-    out += [f"xmsbd{i} msbd{i} msb{i} vdd vss sg13g2_buf_1" for i in range(15)]
+    out += [f"xmsbd{i} msbd{i} msb{i} vdd vss {ENABLE_DELAY}" for i in range(15)]
     out += [f"xmsbb{i} msbb{i} msbd{i} vdd vss sg13g2_inv_1" for i in range(15)]
     out += [f"xlsbn{k} lsbn{k} lsb{k} vdd vss sg13g2_inv_1" for k in range(4)]
     out += [
