@@ -48,13 +48,9 @@ x2 busp busn vgp vgn topp topn bufp bufn crp crn
 + dac_en trk_top cr_on ph vref vdd vss dac
 x3 crp crn bufp bufn vct buf_on hold vref vdd vss buffer
 
-* wiring estimates
+* wiring estimates from the sampler to the array
 cwire_vgp vgp vss 30f
 cwire_vgn vgn vss 30f
-cwire_boostp x1.boostp vss 10f
-cwire_boostn x1.boostn vss 10f
-cwire_basep x1.basep vss 15f
-cwire_basen x1.basen vss 15f
 
 * held residue on Cr1, which leaves the array at rise 11 and reaches the buffer input after ph
 * A charge pulse sets it, because an .ic is lost whenever the operating point falls back to a

@@ -44,13 +44,9 @@ x2 busp busn vgp vgn topp topn outp outn crp crn
 + dac_en trk_top cr_on ph vref vdd vss dac
 x3 crp crn outp outn feedp feedn sense gate vct buf_on hold vref vdd vss buffer_core
 
-* wiring estimates
+* wiring estimates from the sampler to the array
 cwire_vgp vgp vss 30f
 cwire_vgn vgn vss 30f
-cwire_boostp x1.boostp vss 10f
-cwire_boostn x1.boostn vss 10f
-cwire_basep x1.basep vss 15f
-cwire_basen x1.basen vss 15f
 
 * loop breaks, each a series voltage and a shunt current injection
 vbreakp feedp outp dc 0 ac 0
