@@ -21,31 +21,78 @@ a wider one. The wrapper now has two output vectors, 27 and 9 bits wide.
 ## Converter run too slow
 
 Two conversions took 7.3 CPU minutes at tt. XSPICE devices reduce trtol to 1,
-which made the time step seven times finer than the analog blocks need. The
-bench sets xtrtol = 7, which cut the points of one conversion from 4937 to 2721.
-The unit switch cell was also reduced from a NAND and a NOR with three
-switches (11 transistors) to a tri-state plate driver and the bus switch (5),
-with one kit buffer and one inverter for each code bit shared by both sides.
+and the bench first set xtrtol = 7, which cut the points of one conversion from
+4937 to 2721. That option was later dropped, because it let a comparator
+decision go the wrong way (see the next sections). The unit switch cell was
+also reduced from a NAND and a NOR with three switches (11 transistors) to a
+tri-state plate driver and the bus switch (5), with one code driver for each
+code bit shared by both sides.
 
 ## Converter runs stop with "timestep too small"
 
-Converter runs at tt stopped with "timestep too small" a few ns after a clock
-edge: at a DAC move, at a comparator fire or at a track start. Where a run
-stopped was repeatable for one deck and moved with anything that changed the
-step sequence (the maximum step, the bridge delays, the integration method),
-and a 0.5 ns maximum step did not remove it. With ngspice's debug output the
-failing Newton iterations showed NaN on vdd, with the r3_cmc resistor model
-warning that V(i1,c) exceeded its vmax. The first resistor named was the
-cascode-bias drop resistor from VDD, whose body was the substrate, so VDD alone
-sat near the model's vmax. Its body is now an n-well at VDD. After that change
-the warning moved to other resistors, which only exceed vmax in a runaway
-iterate, so the NaN is not fully explained.
+Converter runs stopped with "timestep too small" a few ns after a clock edge.
+At ff_cold the -0.75 run stopped at every maximum step the bench tried, and at
+tt and ss_cold the bench's retries hid the same stop. The logic simulator is
+not needed for it. When the control edges of a stopped ff_cold run were
+replayed from a d_source file through the bench's own dac_bridges, with no
+d_cosim and no feedback, the run stopped at the same instant (1086.44 ns) at
+maximum steps of 0.7, 1, 2 and 5 ns. That stop fell 0.45 ns into the 1 ns
+bridge ramp of cmp_clk, where the comparator's clock buffer switches. Giving
+cmp_clk alone a 50 ps edge removed it, and giving the code bit that moved at
+the same time a 50 ps edge instead only moved the stop to the next comparator
+reset. The comparator with its clock and output buffers alone, and a second
+copy of it on the real top plates clocked through a 1 ns ramp, did not stop,
+so no device returns NaN in that state by itself.
 
-Because the stop point moves with the step sequence, the converter bench
-repeats a stopped run with another maximum step (2, 1, 5, then 0.7 ns), and says
-so in its output. Trapezoidal integration stopped the same way. A hysteresis band
-on the logic's input bridge avoided the stop but fed unknown states to the logic,
-which double-clocked, so it was not used.
+Every stop that was examined follows a Newton failure from which ngspice does
+not recover. The debug output reports NaN on vdd in the final cascade of step
+cuts and nowhere before it. In the public ngspice source, a step that fails
+Newton is retried from the failed iterate, and the OSDI models (PSP 103 and
+r3_cmc, so every transistor and rppd here) are evaluated at that iterate.
+Once an iterate holds NaN, every smaller step fails too, down to 1.25e-12 of
+the maximum step. This is why reltol, gmin, rshunt, minbreak, itl4 = 100 and
+ideal resistors in place of the rppd did not help. The installed ngspice 45
+was not read against that source. The bench can only keep Newton from
+failing, which it does in two ways:
+
+- Fast logic edges. A long step across a kit cell's switching edge failed.
+  The logic's output bridges now switch in 50 ps, close to a kit flip-flop
+  driving a short wire, instead of 1 ns.
+- A charge tolerance below the comparator's inner charges. With 50 ps edges
+  an ss_cold run stopped in a decision on 3 mV, after steps of 150 to 200 ps
+  while both latch outputs rose together. The inner nodes of the comparator
+  and of the kit cells hold a few fC, below ngspice's default chgtol of
+  10 fC, so the truncation check did not see them. The bench sets
+  chgtol = 1e-15.
+
+One stop remains unexplained. The ff_cold run at 40.3 LSB stopped once in
+frame 9, exactly at a d_cosim output time (9919.28 ns), on a quiet circuit,
+after steps of 572 and 443 ps. The bench therefore still repeats a stopped run
+once with a 1 ns maximum step, prints RETRY with the stop line, and keeps the
+stopped run's log beside the new one. A hysteresis band on the logic's input
+bridge was tried early on and fed unknown states to the logic, which
+double-clocked, so it is not used.
+
+The cascode-bias drop resistor of the buffer first had the substrate as its
+body, so VDD alone sat near the r3_cmc model's vmax and the model warned at
+every failing iterate. Its body is now an n-well at VDD. The remaining vmax
+warnings come from runaway iterates only.
+
+## Step control and the comparator's decisions
+
+With xtrtol = 7 a StrongARM regeneration at ff_cold fell inside one 0.12 ns
+step, and one decision went the wrong way with 94 mV at the comparator inputs
+(kept codes 33 32 30 48 16 30 33 30). The mean of eight codes held, so the DC
+rows could not see it. The bench now keeps ngspice's own truncation tolerance
+and prints two figures that see such an error: residue_max_lsb, the largest
+settled residue of a kept frame (row converter_residue_max_lsb, at most
+1.5 LSB), and decision_against_max_mv, the largest top-plate difference, read
+1 ns before a fire, against which the comparator decided. In trial runs at the
+four corners no decision went against more than 3.9 mV, which is the size of
+the comparator's kickback and offset, and the largest residue was 1.0 LSB.
+
+Dropping xtrtol and setting chgtol raised the CPU time of a 10-frame run at tt
+from 4.1 to about 8 CPU minutes (about 7 to 9 at the other corners).
 
 ## Vct pulled down by the LSB-node reset
 
@@ -132,31 +179,90 @@ the input. vg also drives the DAC's 16 bus switches.
   took 3 CPU minutes. The bench uses a 20 ns step and reads the samples from a
   linearised vector.
 
-The sampler schematic and the stress deck are written by scripts in
-`scripts/`, from one table of sizes and from the sampler netlist.
+The sampler schematic is drawn and edited by hand in `xschem/sampler.sch`, with
+wires on the signal path and the reason for each size beside its device. The
+stress deck is still written from the sampler netlist by `scripts/stress_deck.py`.
+
+## Sampler layout
+
+`layout/sampler.tcl` draws the pair in Magic with the kit's device generators.
+The N half is the P half mirrored about the horizontal axis, each boot
+capacitor sits beside its own half, and the shared track clock runs along the
+axis. The layout is 86.4 x 109.4 um and adds 206 fF of extracted wiring.
+
+- Kit MOS generator on narrow devices. With its own vias, the generator left
+  Metal2 and Via1 spacing errors on devices narrower than 1 um. With only the
+  lower gate contact, its guard ring came within 0.3 um of the gate (pSD.i,
+  pSD.j). Every device is now drawn with both gate contacts and no vias, and
+  the script adds each via. The source and drain of narrow devices leave on
+  Metal1 across a ring that has no side contacts or side metal. The side metal
+  had first shorted those exits to the ring, which joined vdd and vss through
+  trk_late.
+- trkb lifted above VDD by trk. In the first extracted layout the trk and trkb
+  trunks ran side by side, and the 5.5 fF between them lifted trkb 0.09 V
+  above VDD on the trk edge. The stress bench read 1.408 V across M2 at tt. A
+  supply or a slow net now lies between them (0.76 fF), and the extracted
+  stress is 1.365 V at tt.
+- sampler_core read after the switches opened. The first sampler_core bench
+  read the bottom plates after vg fell and gave -34.9 dBc, because the bus
+  switches' turn-off moved the bottom plates by 82 mV at full scale. In the
+  array the top plates fix the charge before that, so the bench reads the
+  bottom plates 3 ns before the trk source falls.
 
 ## Top plates dip below ground at the mid-scale load
 
-The converter bench prints the lowest top-plate voltage in each conversion. In
-the signoff run it was -0.093 V at tt, -0.019 V at ss_hot and -0.029 V at
-ss_cold, against the +0.06 V expected at full scale from the array's
-attenuation. The dip lasts
-about 1 ns at fall 2, when dac_en applies mid-scale to plates that floated
-since the end of tracking: the NMOS half of each plate driver turns on before
-the PMOS half, so the plates going to ground lead those going to VREF. The
-codes and residues were not affected at these corners. It is not fixed yet, and
-the fast-hot crossing, where leakage through a forward-biased junction would
-show, has not been run.
+The converter bench printed -0.093 V at tt as the lowest top plate, and a
+trial at 0.99 of full scale reached -0.166 V at tt and -0.185 V at ff_cold.
+The dip came at fall 2, when dac_en applies mid-scale to plates that floated
+since the end of tracking. Each plate driver's NMOS half turned on with full
+gate drive, while its PMOS half pulls up from VREF through two devices with
+0.9 V of drive, so the plates going to ground dragged the top plate, and with
+it the plates still rising, below ground. Delaying en alone left -0.095 V at
+tt. Now en rises a dlygate4sd3_1 after en_b falls, and the enable NMOS of each
+unit is 0.5/0.5 um. Because the new en falls later at fall 11, the code bits
+also pass a dlygate4sd3_1, so the drivers are off before the mid-scale reload
+arrives. Without that, the top plates fell to -0.3 V before the next sample,
+and the first frame after a step was off by 0.1 LSB at tt. Trials then gave at
+least +0.072 V at 0.75 of full scale and +0.005 V at 0.99 of full scale at
+every corner. Between fall 11 and rise 0, outside the bench's window, the low
+plate still reached -0.060 V at ss_cold for code 224 (-0.041 V before the
+change), and the cause was not found.
 
 ## Loop gain above one
 
-The assembled converter measured a loop gain of 1.020 to 1.030 (signoff run,
-tt, ss_hot, ss_cold), and the buffer bench 1.018 to 1.032. The held capacitor's
-node carries its wiring estimate and switch junctions, while Cf is bare, so the
-charge gain exceeds one. A gain above one keeps the noise shaping, but a
-residue left by an overloaded quantizer then grows from frame to frame instead
-of decaying. An early bench run whose inputs lay beyond full scale, through a
-scaling error in the bench since corrected, showed this: its codes stayed at
-the rails after the input came back in range. The step runs start at 0.99 of
-full scale. Cf is to be trimmed for a gain near
-0.96.
+The assembled converter measured a loop gain of 1.020 to 1.030, and the
+buffer bench 1.018 to 1.032. The held residue capacitor's node carries its
+wiring estimate and the junctions of its two switches, while Cf was bare, so
+the charge gain exceeded one. Above one, a residue left by an overloaded
+quantizer grows from frame to frame instead of decaying, and a behavioural run
+at G = 1.026 kept code 255 for every frame after the input came back in range.
+Cf is now a 10.34 um square cap_cmim (about 162 fF against 152 fF for Cu). The
+buffer bench then reads 0.960 at tt, 0.953 at ss_hot, 0.967 at ff_cold and
+0.962 at ss_cold, with settling at most 0.68% and both phase margins above 104
+degrees. The converter prints the gain of each residue capacitor, and the rows
+converter_loop_gain and converter_loop_gain_max hold them between 0.93 and
+0.99.
+
+## Overload guard
+
+After a code of 0 or 255, lissar_ctrl keeps hold high from fall 2 through the
+next rise 0. The residue capacitor that ph brings to the buffer input at fall
+11 is then reset by the input hold switches while Cf is reset. At rise 0 hold
+falls as buf_on rises, and the buffer drives a zero residue with its normal
+settling and offset. Leaving the top plates to the long-channel output hold
+switches was rejected, because they would have to settle about 2.9 pF per
+side after a 24 LSB kick. In converter trials at tt and ss_cold with two
+overloaded frames, a +5.8 LSB residue read 0.00 LSB before rise 0, and the
+next frame fed back about 0.96 of its held residue. A correct code at either
+rail also trips the guard, so inputs within one LSB of either rail are
+converted without shaping.
+
+The converter bench tests the guard. Its +-0.75 runs start beyond the
+opposite full scale, with one pin at 0.95 V and the other at 0 V (1.056 of
+full scale), and the input steps after frame 0 samples. Frame 0 overloads,
+frame 1 is the guard frame and is discarded, and frames 2 to 9 are kept. The
+bench prints frame 0's code and overload_recovery_lsb, the larger distance of
+frame 1's code from its run's kept mean. Before the guard, frame 1 read 7.4 to
+8.6 LSB from the kept mean, because the overloaded frame left a residue of
+about 6.4 LSB that the loop fed into frame 1. When frame 0 does not reach the
+rail, the bench prints no recovery figure, so that row fails.
