@@ -157,3 +157,95 @@ so, and its part stands in ``signoff/pending``.
      - The bias is made inside the buffer from VREF through a kit rppd
        resistor into a diode-connected device, and the ibias port is gone.
      - every buffer and converter row runs with this bias
+
+Findings R18 to R26 come from a review of the first converter that worked at
+typical, made by reading its netlists, benches and waveforms and by a
+clean-clone CI run, and from the work that followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The loop gain measured 1.020 to 1.030. A behavioural loop at G = 1.026,
+       held at 1.02 of full scale for 200 frames and then at 0.3 of full
+       scale, kept code 255 for the 12 frames that followed, while G = 0.96
+       recovered in one frame.
+     - serious
+     - Cf is sized for a gain near 0.96 at every corner. After a code of 0 or
+       255, lissar_ctrl keeps hold high across the next ph toggle, so the
+       incoming residue capacitor is reset and the buffer drives a zero
+       residue. Inputs within one LSB of either rail are converted without
+       shaping.
+     - ``converter_loop_gain``, ``converter_loop_gain_max``,
+       ``converter_overload_recovery_lsb`` (the +-0.75 runs start at 1.056 of
+       the opposite full scale); guard checks in ``tests/tb_lissar_ctrl.sv``
+   * - R19
+     - Every converter run at ff_cold stopped with "timestep too small", and
+       the bench's retries hid the same stop at tt and ss_cold.
+     - serious
+     - A long step across a kit cell's edge or a regeneration failed Newton,
+       and ngspice's OSDI devices do not recover from the failed iterate. The
+       logic's output bridges switch in 50 ps and the bench sets
+       chgtol = 1e-15. One retry at a 1 ns step stays, printed as RETRY.
+     - ``converter_dc`` and ``converter_loop_gain`` at ff_cold
+   * - R20
+     - Under xtrtol = 7 a regeneration at ff_cold fell inside one 0.12 ns
+       step, and a decision kept a trial unit with the DAC 13.4 LSB above the
+       input. The mean of eight codes held.
+     - serious
+     - The bench keeps ngspice's own truncation tolerance and prints the
+       largest kept residue and the largest input decided against.
+     - ``converter_residue_max_lsb``
+   * - R21
+     - At the mid-scale load the NMOS half of each plate driver turned on
+       first, and the top plates dipped to -0.093 V at tt (-0.19 V with the
+       overloaded start).
+     - minor
+     - en rises a delay cell after en_b falls, the enable NMOS is 0.5/0.5 um,
+       and the code bits are delayed to match.
+     - ``converter_top_min_v`` (at least -0.05 V, overloaded frames included)
+   * - R22
+     - The sampler and stress benches held the top plates with an ideal source
+       through 100 ohm. Held by the real buffer's long-channel hold switches
+       instead, the sampler bench read -57 dBc at ss_hot, because those
+       switches cannot settle the kick of a fixed code against a full-scale
+       input.
+     - serious
+     - The sampler bench runs the buffer's own frame (biased in track, held
+       from fall 2) and gives the DAC each frame's final code before fall 11,
+       so the top plates are driven and kicked as in a conversion. The stress
+       bench holds the buffer, which is its worst case for the bus switches.
+     - ``sampler_thd``, ``sampler_thd_mismatch``, ``switch_stress``
+   * - R23
+     - The sampler schematic was written by a script as a grid of labelled
+       devices with no wires.
+     - minor
+     - The schematic is drawn and edited as the source, and the layout is
+       matched against it.
+     - LVS in ``signoff/sampler.toml``
+   * - R24
+     - The converter bench stopped each ngspice run after 15 minutes of wall
+       time, which a loaded CI machine can reach.
+     - minor
+     - The bench is bounded by its count of retries, and signoff's minutes
+       bound the whole bench.
+     - CI wall time
+   * - R25
+     - The DAC's floating plates and bus made the operating point fall back to
+       a transient one in the block benches.
+     - minor
+     - The stress bench starts the floating nodes at Vcm with ``.ic``.
+     - ``switch_stress``
+   * - R26
+     - At ss_cold the overloaded start gave codes 242 and 12, because the
+       top-plate track switch (NMOS, gate at VDD) has about 0.55 V of gate
+       drive when a kick lifts the plate above the buffer output.
+     - serious
+     - A PMOS beside each top-plate track switch.
+     - ``converter_overload_recovery_lsb`` and the frame-0 code at ss_cold
