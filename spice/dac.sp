@@ -54,6 +54,9 @@ xlsbn3 lsbn3 lsb3 vdd vss sg13g2_inv_1
 
 * track switch gates
 xtt trk_top_g trk_top vdd vss sg13g2_buf_4
+* The PMOS gates' inverter runs from VREF. A top plate dips about 0.2 V below ground at
+* the mid-scale load, and a gate at VDD would then put 1.5 V across the PMOS at 1.32 V.
+xttb trk_top_gb trk_top vref vss sg13g2_inv_2
 
 * residue capacitor selection
 * Cr1 is in the array while ph is low and Cr2 is held; cr_on is low whenever ph moves.
@@ -127,7 +130,11 @@ xclp0_0 lsbp lbotp0 cap_cmim w=10.0u l=10.0u m=1
 * could not return that charge.
 xmrp lsbp trk_top_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * P side top plate to the buffer output in track
+* The NMOS alone barely conducts at ss_cold once a kick lifts the plate above a
+* buffer output near 0.53 V, so a PMOS carries that direction. Its 0.3 um length
+* gives more drive at ss_cold and less leakage at ff and 105 C than 0.13 um.
 xmtp topp trk_top_g bufp vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+xmtqp topp trk_top_gb bufp vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 * P side residue capacitors
 xcr1p cr1p vss cap_cmim w=10.0u l=10.0u m=1
 xmc1p cr1p cr1_top_g topp vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -202,7 +209,11 @@ xcln0_0 lsbn lbotn0 cap_cmim w=10.0u l=10.0u m=1
 * could not return that charge.
 xmrn lsbn trk_top_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * N side top plate to the buffer output in track
+* The NMOS alone barely conducts at ss_cold once a kick lifts the plate above a
+* buffer output near 0.53 V, so a PMOS carries that direction. Its 0.3 um length
+* gives more drive at ss_cold and less leakage at ff and 105 C than 0.13 um.
 xmtn topn trk_top_g bufn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+xmtqn topn trk_top_gb bufn vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 * N side residue capacitors
 xcr1n cr1n vss cap_cmim w=10.0u l=10.0u m=1
 xmc1n cr1n cr1_top_g topn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1

@@ -43,7 +43,11 @@ def side(s, bus, vg, top, buf, cr, code_b, code_lsb):
     lines.append(f"xmr{s} lsb{s} trk_top_g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1")
 
     lines.append(f"* {s.upper()} side top plate to the buffer output in track")
+    lines.append("* The NMOS alone barely conducts at ss_cold once a kick lifts the plate above a")
+    lines.append("* buffer output near 0.53 V, so a PMOS carries that direction. Its 0.3 um length")
+    lines.append("* gives more drive at ss_cold and less leakage at ff and 105 C than 0.13 um.")
     lines.append(f"xmt{s} {top} trk_top_g {buf} vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1")
+    lines.append(f"xmtq{s} {top} trk_top_gb {buf} vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1")
 
     lines.append(f"* {s.upper()} side residue capacitors")
     for r in (1, 2):
@@ -90,6 +94,9 @@ def netlist():
         "",
         "* track switch gates",
         "xtt trk_top_g trk_top vdd vss sg13g2_buf_4",
+        "* The PMOS gates' inverter runs from VREF. A top plate dips about 0.2 V below ground at",
+        "* the mid-scale load, and a gate at VDD would then put 1.5 V across the PMOS at 1.32 V.",
+        "xttb trk_top_gb trk_top vref vss sg13g2_inv_2",
         "",
         "* residue capacitor selection",
         "* Cr1 is in the array while ph is low and Cr2 is held; cr_on is low whenever ph moves.",
