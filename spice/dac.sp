@@ -54,8 +54,8 @@ xlsbn3 lsbn3 lsb3 vdd vss sg13g2_inv_1
 
 * track switch gates
 xtt trk_top_g trk_top vdd vss sg13g2_buf_4
-* The PMOS gates' inverter runs from VREF. A top plate dips about 0.2 V below ground at
-* the mid-scale load, and a gate at VDD would then put 1.5 V across the PMOS at 1.32 V.
+* The PMOS gates' inverter runs from VREF, so a top plate that dips below ground at the
+* mid-scale load leaves well under 1.42 V across a PMOS whose gate is high.
 xttb trk_top_gb trk_top vref vss sg13g2_inv_2
 
 * residue capacitor selection
