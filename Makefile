@@ -42,7 +42,7 @@ pending:
 # shortest bench of each block at the crossings, outside CI; a failed bench is logged and the rest go on
 CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 CROSSING_BENCHES := stress buffer buffer_loop converter_short
-crossings: netlists
+crossings: netlists build/layout/sampler.gds
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "== crossings: $$bench at $(CROSSING_CORNERS)"; \
