@@ -43,3 +43,9 @@ def test_committed_stress_deck_matches_writer(tmp_path):
     assert (ROOT / "build/xschem/sampler.spice").exists(), "run make netlists first"
     written = run_writer("scripts/stress_deck.py", tmp_path, "benches/stress.sp")
     assert written == (ROOT / "benches/stress.sp").read_text()
+
+
+def test_committed_sampler_deck_matches_writer(tmp_path):
+    print("comparing benches/sampler.sp with scripts/sampler_deck.py")
+    written = run_writer("scripts/sampler_deck.py", tmp_path, "benches/sampler.sp")
+    assert written == (ROOT / "benches/sampler.sp").read_text()
