@@ -70,13 +70,30 @@ for bit, name in enumerate(names):
             edge(points, start + RETURN * PERIOD, level(kept), level(mid[bit]))
     sources.append(f"v{name} {name} 0 {pwl(points)}")
 
-# hold, high from the operating point until rise 0 of the first frame
-points = [(0.0, "{vdd}"), (1.0, "0")]
-for k in range(RECORD):
-    start = k * FRAME
-    edge(points, start + LOAD * PERIOD, "0", "{vdd}")
-    edge(points, start + RELEASE * PERIOD, "{vdd}", "0")
-hold = f"vhold hold_src 0 {pwl(points)}"
+# frame controls, each high from its rise to its fall in every frame
+def frame_source(name, rise, fall, start_high=False):
+    """PWL source for a control with edges centred `rise` and `fall` periods into each frame."""
+    if start_high:
+        points = [(0.0, "{vdd}"), (1.0, "0")]
+    else:
+        points = [] if rise == 0 else [(0.0, "0")]
+    for k in range(RECORD):
+        start = k * FRAME
+        if rise > 0:
+            edge(points, start + rise * PERIOD, "0", "{vdd}")
+        elif k > 0 or not start_high:
+            points.extend([(start * 1e9, "0"), (start * 1e9 + 1.0, "{vdd}")])
+        edge(points, start + fall * PERIOD, "{vdd}", "0")
+    return f"v{name} {name}_src 0 {pwl(points)}"
+
+
+controls = {
+    "trk_top": frame_source("trk_top", 0, SAMPLE),
+    "trk": frame_source("trk", 0, SAMPLE + 3e-9 / PERIOD),
+    "dac_en": frame_source("dac_en", LOAD, RELEASE),
+    "buf_on": frame_source("buf_on", 0, LOAD),
+    "hold": frame_source("hold", LOAD, RELEASE, start_high=True),
+}
 
 deck = f"""Sampler distortion with the DAC as load and the residue buffer on the top plates
 * Written by scripts/sampler_deck.py. Edit the script, not this file.
@@ -105,10 +122,12 @@ rinp sigp inp 1k
 rinn sign inn 1k
 
 * track and DAC enable through kit drivers
+* Every control is a PWL with its times written out. With periodic pulse sources the run
+* stopped at ff_cold exactly at 36 us with a 2.5e-20 s time step, under Gear and trap alike.
 * trk is released 3 ns after trk_top, so the top plates open first.
-vtrk_top trk_top_src 0 pulse(0 {{vdd}} 0 1n 1n {{2 * period - 1.5n}} {{frame}})
-vtrk trk_src 0 pulse(0 {{vdd}} 0 1n 1n {{2 * period + 1.5n}} {{frame}})
-vdac_en dac_en_src 0 pulse(0 {{vdd}} {{2.5 * period - 0.5n}} 1n 1n {{9 * period - 1n}} {{frame}})
+{controls["trk_top"]}
+{controls["trk"]}
+{controls["dac_en"]}
 xdrv_trk_top trk_top trk_top_src vdd vss sg13g2_buf_2
 xdrv_trk trk trk_src vdd vss sg13g2_buf_2
 xdrv_dac_en dac_en dac_en_src vdd vss sg13g2_buf_2
@@ -117,8 +136,8 @@ xdrv_dac_en dac_en dac_en_src vdd vss sg13g2_buf_2
 * buf_on is high in track and hold from fall 2 to fall 11, as in a conversion. With cr_on low
 * the held residue capacitor is reset under hold, so the buffer drives a zero residue.
 * Hold starts high for the operating point, where an idle buffer would leave its outputs open.
-vbuf_on buf_on_src 0 pulse(0 {{vdd}} 0 1n 1n {{2.5 * period - 1.5n}} {{frame}})
-{hold}
+{controls["buf_on"]}
+{controls["hold"]}
 xdrv_buf_on buf_on buf_on_src vdd vss sg13g2_buf_2
 xdrv_hold hold hold_src vdd vss sg13g2_buf_2
 
