@@ -266,3 +266,78 @@ frame 1's code from its run's kept mean. Before the guard, frame 1 read 7.4 to
 8.6 LSB from the kept mean, because the overloaded frame left a residue of
 about 6.4 LSB that the loop fed into frame 1. When frame 0 does not reach the
 rail, the bench prints no recovery figure, so that row fails.
+
+## Sampler bench with the buffer held
+
+The sampler and stress benches first held the top plates with an ideal source
+through 100 ohm. With the residue buffer held in its place, only its 1/1 um
+hold switches reached the top plates, and THD on the extracted sampler was
+-77.0 dBc at tt, -57.4 dBc at ss_hot and -67.2 dBc at ss_cold. Those switches
+cannot settle the kick of the bottom plates returning from a fixed mid-scale
+code to the input within track. Biasing the buffer in track with the same fixed
+code gave -53 dBc at tt, because the kick from mid-scale reaches about 114 LSB
+instead of the 56 LSB seen after a conversion. The sampler bench now runs the
+buffer's own frame (biased from rise 0, held from fall 2 to fall 11, zero
+residue) and loads each frame's final code at fall 10, so the top plates are
+driven and kicked as in a conversion. The deck is written by
+`scripts/sampler_deck.py`. The stress bench keeps the buffer held, which is the
+worst case for the bus switches, and starts its floating nodes at Vcm with
+`.ic`, so its operating point converges at every corner. In the sampler bench a
+set start left 7.4 mV of error in the first sample, which decayed over two
+frames and cost 19 dB of THD, so that bench still starts from ngspice's
+transient operating point.
+
+- Sampler bench stopped at 36 us. With periodic pulse sources, the ff_cold run
+  stopped exactly at 36.000 us (rise 0 of frame 36) with a 2.5e-20 s time step,
+  under Gear, under trap, and under Gear with rshunt = 1e12. The writer now
+  gives every control as a PWL with its times written out, and the run
+  finishes with Gear at all four corners. A 2.5e-20 s step is a few rounding
+  steps of the time value at 36 us, which suggests two nearly coincident
+  breakpoints, but the cause inside ngspice was not isolated.
+- LSB array 3% heavy. The sampler bench fits each frame's DAC step and gives an
+  LSB weight of 1.029 to 1.032 at every corner and sample, so LSB code 15 is
+  worth 15.46 LSB and every 16-code segment ends with a 0.46 LSB step. This
+  matches Ca (sized for 90 fF on the LSB node) against the netlist's 15 fF
+  wiring plus the junctions on that node, and it disagrees with the earlier
+  weight check, which gave 15.00. It is not fixed, and its share of the noise
+  budget has not been checked.
+- Plates and bus below ground after fall 11. When dac_en falls, the LSB arrays
+  go to ground while the unit plates float, and the floating plates follow the
+  LSB node down. In the sampler bench at ff_cold after code 13, topp fell from
+  0.41 V to 0.105 V and busp reached -0.27 V. The stress bench starts from code
+  0, so its LSB arrays do not move at that edge. A stress case from an
+  LSB-heavy code has not been run.
+
+## Top plates not settled at ss_cold after an overloaded start
+
+At ss_cold the first conversion after start-up, with one pin at 0.95 V and the
+other at 0 V, gave codes 242 and 12 instead of 255 and 0. The buffer output sat
+near 0.53 V in that frame, so the 10/0.13 um NMOS track switch, with its gate at
+VDD, had about 0.55 V of gate drive and carried only about 5 uA once the kick
+lifted a plate above the buffer output. The P plate was still 107 mV above the
+buffer output at the sampling instant. A wider NMOS was rejected, because its
+leakage at ff, 1.08 V and 105 C grows with width (about 0.09 LSB in the first
+trial at 40 um). Each switch now has a 40/0.3 um PMOS in parallel, which
+carries the upward direction. At ss_cold and a 0.53 V buffer output this brings
+the small-signal on-resistance from 6.3 to 2.8 kOhm, and the resistance for a
+0.1 V upward kick from 21 to 1.5 kOhm. The converter bench then gave 255 and 0
+at every corner, with the plates within 0.1 mV of the buffer output in every
+frame after the first.
+
+The PMOS gates are driven by a kit inverter powered from VREF. The plates can
+dip below ground at the mid-scale load, and a gate at 1.32 V would then put
+about 1.5 V across the device. With the gate at 0.9 V, the largest voltage on
+the new devices in a 1.32 V ff_cold run was 1.32 V, on the inverter. The lower
+off-state gate level makes the PMOS leak more from a high plate, 1.9 nA at
+0.84 V at ff, 1.08 V, 105 C. The estimated differential leakage over a
+full-scale conversion, from DC leakage at plate voltages from 0.06 to 0.84 V
+summed over the eight trials, is 0.039 LSB against 0.023 LSB for the NMOS
+alone. It is an estimate and has not been simulated as a conversion.
+
+## Codes swing by three at fast and cold
+
+At ff_cold and at the ff_cold_wcs crossing the zero input alternates between
+codes 126 and 129, and the +0.75 input between 222 and 225, with settled
+residues near -1.1 LSB in every other frame. The means of eight codes are
+right, and no decision went against more than 1.9 mV. At the other corners the
+same inputs alternate by one code. The cause has not been found.
