@@ -193,7 +193,11 @@ clean-clone CI run, and from the work that followed it.
        and ngspice's OSDI devices do not recover from the failed iterate. The
        logic's output bridges switch in 50 ps and the bench sets
        chgtol = 1e-15. One retry at a 1 ns step stays, printed as RETRY.
-     - ``converter_dc`` and ``converter_loop_gain`` at ff_cold
+       The ff_cold zero run still stops once, and signoff voids a run that
+       reports a stop, so the ff_cold converter rows stay pending with a
+       reason that starts with 'tool:'.
+     - the converter rows at tt, ss_hot and ss_cold; at ff_cold the retried
+       run's own figures, printed by the bench
    * - R20
      - Under xtrtol = 7 a regeneration at ff_cold fell inside one 0.12 ns
        step, and a decision kept a trial unit with the DAC 13.4 LSB above the
@@ -247,5 +251,7 @@ clean-clone CI run, and from the work that followed it.
        top-plate track switch (NMOS, gate at VDD) has about 0.55 V of gate
        drive when a kick lifts the plate above the buffer output.
      - serious
-     - A PMOS beside each top-plate track switch.
-     - ``converter_overload_recovery_lsb`` and the frame-0 code at ss_cold
+     - A 40/0.3 um PMOS beside each top-plate track switch, its gate driven
+       from an inverter on VREF, carries the plate down to the buffer output.
+     - ``converter_overload_recovery_lsb``, which is given only when frame 0
+       reaches the rail

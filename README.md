@@ -30,43 +30,66 @@ an integrator.
                  +------------------------------------------------------+
 ```
 
+## Overload
+
+When a conversion returns code 0 or 255, the quantizer may have been
+overloaded, and the residue that it leaves can be many LSB. The converter
+therefore feeds no residue back into the next conversion. It resets the
+residue capacitor that would carry it, and the buffer drives a zero residue
+onto the top plates. The conversion after that resumes the noise shaping from
+its own residue. A correct code of 0 or 255 trips the guard as well, so an
+input within one LSB (7.0 mV differential) of either end of the range is
+converted without noise shaping. Keep the signal more than one LSB inside full
+scale where you rely on the shaped noise floor.
+
 ## Results
 
-Every figure below is from one `signoff run signoff/lissar.toml` on this
-tree, with every block simulated from its schematic (no layout is extracted
-yet) and the logic in d_cosim. The worst value over the corners tt, ss_hot,
-ff_cold and ss_cold is given, with where it occurred. signoff writes the same
-table to `build/signoff/lissar/spec/table.md`.
+Every figure below is from one `signoff run` of each configuration in CI's
+script (`.ci/run`) on a clean clone of commit 251473f, run on 2026-12-22. The
+sampler is simulated from its extracted layout in every bench that uses it,
+the other blocks from their schematics, and the logic in d_cosim. The worst
+value over the corners tt, ss_hot, ff_cold and ss_cold is given, with where it
+occurred. signoff writes the same table to `build/signoff/NAME/spec/table.md`.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -102.9 dBc | ss_hot | schematic | met |
-| sampler THD, four mismatch samples | at most -70 dBc | -107.0 dBc | tt, sample 2 | schematic | met |
-| sampler THD, stretch | at most -80 dBc | -107.1 dBc | tt | schematic | met |
-| switch stress at 1.32 V | at most 1.42 V | 1.383 V | ss_hot | schematic | met |
-| residue buffer gain | at least 0.93 | 1.018 | ss_hot | schematic | met |
-| residue buffer settling at 167 ns | at most 2% | 0.84% | ss_hot | schematic | met |
-| buffer phase margin | at least 55 deg | 104.3 deg | tt | schematic | met |
-| CMFB phase margin | at least 55 deg | 117.2 deg | tt | schematic | met |
-| converter DC error at 27 C, 1.2 V | at most 0.75 LSB | 0.125 LSB | tt | schematic | met |
-| converter DC error, every corner | at most 0.75 LSB | 0.25 LSB | ss_hot, ss_cold | schematic | no value at ff_cold (pending) |
-| converter loop gain, worse residue capacitor | at least 0.93 | 1.020 | ss_hot | schematic | no value at ff_cold (pending) |
-| converter offset (reported, not bound) | none | 0.125 LSB | ss_hot | schematic | stretch, no value at ff_cold |
+| drawn sampler alone into the sampling capacitance | at most -70 dBc | -110.1 dBc | ss_cold | extracted | met |
+| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -93.4 dBc | ss_hot | extracted sampler | met |
+| sampler THD, four mismatch samples | at most -70 dBc | -101.0 dBc | tt, sample 2 | extracted sampler | met |
+| sampler THD, stretch | at most -80 dBc | -101.4 dBc | tt | extracted sampler | met |
+| switch stress at 1.32 V | at most 1.42 V | 1.375 V | ss_cold | extracted sampler | met |
+| residue buffer gain | at least 0.93 | 0.953 | ss_hot | schematic | met |
+| residue buffer settling at 167 ns | at most 2% | 0.74% | ss_hot | schematic | met |
+| buffer phase margin | at least 55 deg | 104.0 deg | tt | schematic | met |
+| CMFB phase margin | at least 55 deg | 115.8 deg | tt | schematic | met |
+| converter DC error at 27 C, 1.2 V | at most 0.75 LSB | 0.125 LSB | tt | schematic, extracted sampler | met |
+| converter DC error, every corner | at most 0.75 LSB | 0.125 LSB | tt | schematic, extracted sampler | no value at ff_cold (pending) |
+| converter loop gain, each residue capacitor | 0.93 to 0.99 | 0.954 to 0.963 | ss_hot, ss_cold | schematic, extracted sampler | no value at ff_cold (pending) |
+| largest kept residue | at most 1.5 LSB | 1.08 LSB | tt | schematic, extracted sampler | no value at ff_cold (pending) |
+| recovery after an overload | at most 2 LSB | 0.5 LSB | tt, ss_hot, ss_cold | schematic, extracted sampler | no value at ff_cold (pending) |
+| lowest top plate | at least -0.05 V | -0.007 V | ss_hot | schematic, extracted sampler | no value at ff_cold (pending) |
+| converter offset (reported, not bound) | none | 0 LSB | every corner | schematic, extracted sampler | stretch, no value at ff_cold |
+| sampler DRC and LVS | no error, match | | | extracted | met |
+| planted faults (buffer feedback, sampler layout) | caught | | | | both caught |
 | model SNDR, model agreement, power, logic bench, reset test, flow | | | | | not built yet (pending) |
 
-At ff_cold the converter's -0.75 run stops in ngspice with "timestep too
-small" at every maximum step that the bench tries, so that corner has no
-converter figure. `signoff/pending` lists it with every part that is not built
-yet, and the run ends SIGNOFF OPEN, not SIGNOFF PASS.
+At ff_cold the zero input's run stops once in ngspice with "timestep too
+small" and finishes on the bench's retry at a 1 ns maximum step. signoff voids
+a run whose output reports such a stop, so that corner has no converter figure
+and its rows stand in `signoff/pending` with a reason that starts with
+'tool:'. The retried run printed dc_error_lsb 0.125, loop gains 0.970,
+largest residue 1.10 LSB, recovery 1.5 LSB and lowest top plate -0.017 V. The
+lissar run ends SIGNOFF OPEN and the sampler run SIGNOFF PASS.
 
 ## Tools
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its
-Icarus d_cosim shim, xschem, Icarus Verilog, Python 3 with NumPy and pytest,
-and `signoff`, the project's sign-off command (`signoff help` is its manual).
-`signoff run` judges every row of the specification at every corner. Only a
-run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`, which CI prints.
+Icarus d_cosim shim, xschem, Icarus Verilog, Magic, Netgen, KLayout, Python 3
+with NumPy and pytest, and `signoff`, the project's sign-off command
+(`signoff help` is its manual). `signoff run` judges every row of the
+specification at every corner. Only a run whose last line reads SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -78,11 +101,28 @@ Run the tests:
 
     make test
 
-`make typical` prints the mean code of each DC input, the settled residue and
-the buffer's output at sampling for every conversion, and the figures of the
+`make typical` prints the codes of each DC input, the settled residue and the
+buffer's output at sampling for every conversion, and the figures of the
 converter bench. `make signoff` runs `signoff run` on every configuration in
-`signoff/`. `make layout`, `make model` and `make datasheet` are not built yet
-and stop with an error that says so.
+`signoff/`. `make layout` draws the sampler and checks it, and `make
+crossings` runs the shortest bench of each block at the crossings of the
+specification's ranges (results in `doc/crossings.md`). `make model` and `make
+datasheet` are not built yet and stop with an error that says so.
+
+## Sampler layout
+
+The sampler pair and its booster are the one drawn block. `make layout` runs
+`layout/sampler.tcl` in Magic with the kit's device generators and writes
+`build/layout/sampler.gds`. It then checks the layout with `signoff run
+signoff/sampler.toml --only drc,lvs` and writes the extracted netlist,
+capacitance only, to `build/extracted/sampler.spice`. The N half is the P half
+mirrored about the horizontal axis, each boot capacitor is placed beside its
+own half, and the shared track clock runs along the axis. `signoff/sampler.toml`
+judges the drawn sampler alone into the array's sampling capacitance, and
+`signoff/lissar.toml` simulates the extracted sampler in every bench that uses
+it.
+
+![Sampler layout](doc/sampler_layout.png)
 
 ## Layout of the repository
 
@@ -90,9 +130,12 @@ and stop with an error that says so.
 |---|---|
 | `xschem/` | leaf schematics and symbols (sampler, comparator, ota, ota_bias, cmfb, DAC switch cells) |
 | `spice/` | dac, buffer and lissar_analog subcircuits, and the DAC netlist writer |
-| `rtl/` | lissar_ctrl, the SAR and interleave control |
+| `rtl/` | lissar_ctrl, the SAR and interleave control with its overload guard |
 | `benches/` | ngspice decks and the d_cosim wrapper |
 | `lissar/` | spectrum code and the converter bench |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | pytest tests and their inputs |
-| `doc/` | design review and design notes |
+| `layout/` | Magic Tcl script of the sampler and its picture's renderer |
+| `scripts/` | writers of the sampler and stress decks |
+| `signoff/` | the configurations, the copies of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, outside CI |
+| `tests/` | pytest tests, their inputs and the planted faults |
+| `doc/` | design review, design notes, crossings and the layout picture |
