@@ -122,7 +122,7 @@ judges the drawn sampler alone into the array's sampling capacitance, and
 `signoff/lissar.toml` simulates the extracted sampler in every bench that uses
 it.
 
-![Sampler layout](doc/sampler_layout.png)
+![Sampler layout, rendered from the GDS by layout/render.py](doc/sampler_layout.png)
 
 ## Layout of the repository
 
