@@ -172,9 +172,10 @@ the input. vg also drives the DAC's 16 bus switches.
   first and put its own gate at 1.43 V.
 - Sampler bench stopped at a dac_en edge. With Gear integration ngspice stopped
   with a time step too small at the dac_en rise of frame 31 (ff_cold) and
-  frame 36 (ss_cold), and raising itl4 to 50 did not help. The sampler bench
-  uses trapezoidal integration, and it writes no record when the transient ends
-  early.
+  frame 36 (ss_cold), and raising itl4 to 50 did not help. The bench then used
+  trapezoidal integration, until the real buffer replaced the ideal source and
+  trap stopped at ss_cold (see "Sampler bench with the buffer held"). It writes
+  no record when the transient ends early.
 - Sampler bench too slow. A 0.5 ns print step limited the time step, and 4 us
   took 3 CPU minutes. The bench uses a 20 ns step and reads the samples from a
   linearised vector.
