@@ -65,7 +65,8 @@ def check_codes(run, samples):
         raise ValueError(f"a DAC step misses its code by {step_error:.2f} LSB, so a code is wrong")
 
 
-def main():
+def main(argv=None):
+    codes = "--codes" in (sys.argv[1:] if argv is None else argv)
     run = os.environ.get("SIGNOFF_DIR")
     if not run:
         print("sampler_thd: SIGNOFF_DIR is not set", file=sys.stderr)
@@ -76,8 +77,8 @@ def main():
     try:
         samples = read_record(path, RECORD)
 
-        # check the final codes where the deck wrote them
-        if (run / "residues.txt").exists():
+        # check the final codes of a deck that loads them
+        if codes:
             print("checking the final codes")
             check_codes(run, samples)
 
