@@ -41,6 +41,11 @@ OVERLOAD_LOW_V = 0.0
 OVERLOAD_CODE = {"minus": CODES - 1, "plus": 0}
 GUARD_FRAME = 1
 
+# ph is low after reset and toggles at the end of every frame, so the frames
+# after an even number of discarded ones read their residue from Cr2.
+HELD_AFTER_DISCARD = 2
+NOISE_TERMS = ["noise_sampler_v", "noise_residue_v", "noise_buffer_v", "noise_comparator_v"]
+
 SUPPLY_RAMP_NS = 200
 RESET_RELEASE_NS = 520
 SAMPLE_STEP_NS = 0.5
@@ -88,32 +93,37 @@ def compile_logic(folder):
     return target
 
 
-def input_source(name, vdiff, vcm, sign, first_rise_ns):
+def input_source(name, vdiff, vcm, sign, rise_ns):
     """PWL of one input pin: ramps with the supply, and an overloaded start steps half way through frame 0."""
     level = vcm + sign * vdiff / 2
     points = [(0, 0), (SUPPLY_RAMP_NS, level)]
     if name in START:
         before = OVERLOAD_HIGH_V if sign * START[name] > 0 else OVERLOAD_LOW_V
-        step = first_rise_ns + 0.5 * FRAME_CYCLES * PERIOD_NS
+        step = rise_ns + 0.5 * FRAME_CYCLES * PERIOD_NS
         points = [(0, 0), (SUPPLY_RAMP_NS, before), (step, before), (step + 1, level)]
     return "pwl(" + " ".join(f"{t:.3f}n {v:.6f}" for t, v in points) + ")"
 
 
-def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEPS_NS[0]):
+def first_rise_ns():
+    """Rise 0 of frame 0: the first clock rise after reset is released."""
+    return (int(RESET_RELEASE_NS / PERIOD_NS - 0.5) + 1.5) * PERIOD_NS
+
+
+def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEPS_NS[0],
+         saved_nodes=SAVED, measures="", currents=()):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
     vref = float(env["SIGNOFF_VREF"])
     ramp = f"{SUPPLY_RAMP_NS}n"
-    first_rise_ns = (int(RESET_RELEASE_NS / PERIOD_NS - 0.5) + 1.5) * PERIOD_NS
-    inp = input_source(name, vdiff, vcm, +1, first_rise_ns)
-    inn = input_source(name, vdiff, vcm, -1, first_rise_ns)
+    inp = input_source(name, vdiff, vcm, +1, first_rise_ns())
+    inn = input_source(name, vdiff, vcm, -1, first_rise_ns())
     stop_ns = RESET_RELEASE_NS + (frames + 0.5) * FRAME_CYCLES * PERIOD_NS
 
     ip_ports = " ".join(["inp inn vref clk clk_logic", *CONTROLS, "cmp_p cmp_n vdd 0"])
     digital_in = "clk_d rst_d cmp_p_d cmp_n_d"
     digital_out = " ".join(f"{name}_d" for name in OUTPUTS)
     analog_out = " ".join(OUTPUTS)
-    saved = " ".join(f"v({node})" for node in SAVED)
+    saved = " ".join(f"v({node})" for node in saved_nodes)
 
     return f"""* lissar converter, differential input {vdiff:.6f} V
 .include {env['SIGNOFF_HEADER']}
@@ -158,10 +168,11 @@ alogic [{digital_in}] [{digital_out}] control
 .model control d_cosim simulation="ivlng" sim_args=["{logic}"]
 alogic_out [{digital_out}] [{analog_out}] from_logic
 
-.save {saved}
+.save {saved} {" ".join(f"i({source})" for source in currents)}
 .tran {SAMPLE_STEP_NS}n {stop_ns:.1f}n 0 {max_step_ns}n
 .control
 run
+{measures}
 linearize {saved}
 wrdata {data_file} {saved}
 .endc
@@ -349,6 +360,32 @@ def figures(runs, vref):
         "residue_max_lsb": residue_max(runs, lsb),
         "decision_against_max_mv": 1e3 * decision_against_max(runs),
     }, lsb
+
+
+def model_agreement(runs, means, params, folder, run_model):
+    """Worst difference of the mean of the kept codes between the model and the transistors.
+
+    The model starts where the transistor run stands after the discarded
+    frames: the residue of the last discarded frame held on the capacitor that
+    the first kept frame reads, and the same DC input. The transistors make no
+    noise in a transient, so the model runs with its noise terms at zero.
+    """
+    quiet = dict(params)
+    for name in NOISE_TERMS:
+        quiet[name] = 0.0
+    kept = FRAMES - DISCARD
+    worst = 0.0
+    for name, share in INPUTS.items():
+        residue = runs[name][DISCARD - 1]["residue"]
+        codes = run_model(quiet, folder / name, kept, dc=share * FULL_SCALE_V, residue=residue,
+                          first_held=HELD_AFTER_DISCARD)
+        if len(codes) != kept:
+            raise BenchError(f"{name}: the model gave {len(codes)} codes, not {kept}")
+        mean = float(np.mean(codes))
+        print(f"model at input {share:+.4f} of full scale: codes {' '.join(str(int(c)) for c in codes)}; "
+              f"mean {mean:.3f} against {means[name]:.3f} from the transistors")
+        worst = max(worst, abs(mean - means[name]))
+    return worst
 
 
 def report(runs, means, values, lsb):
