@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typical test signoff pending crossings layout model datasheet clean
+.PHONY: all netlists typical test signoff pending crossings layout model datasheet clean flow
 
 all: netlists
 
@@ -70,6 +70,10 @@ build/layout/sampler.gds: layout/sampler.tcl
 	@grep '^layout:' build/layout/magic.log
 	@! grep -A3 '^Error' build/layout/magic.log
 	@test -s $@ || { echo "make layout: Magic wrote no $@"; exit 1; }
+
+# control logic through the stock OpenROAD flow, alone
+flow:
+	signoff sim signoff/lissar.toml flow
 
 model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
