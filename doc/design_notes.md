@@ -342,3 +342,16 @@ codes 126 and 129, and the +0.75 input between 222 and 225, with settled
 residues near -1.1 LSB in every other frame. The means of eight codes are
 right, and no decision went against more than 1.9 mV. At the other corners the
 same inputs alternate by one code. The cause has not been found.
+
+## Real-number model: races with the control logic
+
+The first model reset its comparator outputs on the falling edge of cmp_clk,
+the same edge on which lissar_ctrl reads the decision, and Icarus resolved the
+race against the logic. The outputs now return to zero 0.2 ns after cmp_clk
+falls, as a StrongARM's latch would. In the same way, hold falls on the edge
+that toggles ph in a normal frame, and the model took that for the overload
+guard. The model samples hold 1 ns after a ph toggle, which is where the
+break-before-make generator puts it in the circuit. Icarus 13 also refused an
+unpacked array parameter for the parameter names, so they are a string array
+variable, and `always @*` missed signals read inside a function, so the DAC
+level takes msb and lsb as arguments.
