@@ -41,11 +41,6 @@ OVERLOAD_LOW_V = 0.0
 OVERLOAD_CODE = {"minus": CODES - 1, "plus": 0}
 GUARD_FRAME = 1
 
-# ph is low after reset and toggles at the end of every frame, so the frames
-# after an even number of discarded ones read their residue from Cr2.
-HELD_AFTER_DISCARD = 2
-NOISE_TERMS = ["noise_sampler_v", "noise_residue_v", "noise_buffer_v", "noise_comparator_v"]
-
 SUPPLY_RAMP_NS = 200
 RESET_RELEASE_NS = 520
 SAMPLE_STEP_NS = 0.5
@@ -110,7 +105,7 @@ def first_rise_ns():
 
 
 def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEPS_NS[0],
-         saved_nodes=SAVED, measures="", currents=()):
+         measures="", currents=()):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
     vref = float(env["SIGNOFF_VREF"])
@@ -123,7 +118,7 @@ def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEP
     digital_in = "clk_d rst_d cmp_p_d cmp_n_d"
     digital_out = " ".join(f"{name}_d" for name in OUTPUTS)
     analog_out = " ".join(OUTPUTS)
-    saved = " ".join(f"v({node})" for node in saved_nodes)
+    saved = " ".join(f"v({node})" for node in SAVED)
 
     return f"""* lissar converter, differential input {vdiff:.6f} V
 .include {env['SIGNOFF_HEADER']}
@@ -191,6 +186,12 @@ def run_ngspice(folder):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
+def failures(log):
+    """Lines of an ngspice log that report an error or a stopped transient."""
+    return [line.strip() for line in log.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+
+
 def run_one(env, name, vdiff, logic, frames=FRAMES):
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -202,9 +203,7 @@ def run_one(env, name, vdiff, logic, frames=FRAMES):
         code, cpu_seconds = run_ngspice(folder)
         print(f"{name}: ngspice at a {max_step} ns maximum step took {cpu_seconds / 60:.1f} CPU minutes",
               flush=True)
-        text = (folder / "run.log").read_text(errors="replace")
-        bad = [line.strip() for line in text.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        bad = failures((folder / "run.log").read_text(errors="replace"))
         if code == 0 and not bad and data_file.exists():
             return name, data_file
         stalled = [line for line in bad if "timestep too small" in line.lower()]
@@ -360,32 +359,6 @@ def figures(runs, vref):
         "residue_max_lsb": residue_max(runs, lsb),
         "decision_against_max_mv": 1e3 * decision_against_max(runs),
     }, lsb
-
-
-def model_agreement(runs, means, params, folder, run_model):
-    """Worst difference of the mean of the kept codes between the model and the transistors.
-
-    The model starts where the transistor run stands after the discarded
-    frames: the residue of the last discarded frame held on the capacitor that
-    the first kept frame reads, and the same DC input. The transistors make no
-    noise in a transient, so the model runs with its noise terms at zero.
-    """
-    quiet = dict(params)
-    for name in NOISE_TERMS:
-        quiet[name] = 0.0
-    kept = FRAMES - DISCARD
-    worst = 0.0
-    for name, share in INPUTS.items():
-        residue = runs[name][DISCARD - 1]["residue"]
-        codes = run_model(quiet, folder / name, kept, dc=share * FULL_SCALE_V, residue=residue,
-                          first_held=HELD_AFTER_DISCARD)
-        if len(codes) != kept:
-            raise BenchError(f"{name}: the model gave {len(codes)} codes, not {kept}")
-        mean = float(np.mean(codes))
-        print(f"model at input {share:+.4f} of full scale: codes {' '.join(str(int(c)) for c in codes)}; "
-              f"mean {mean:.3f} against {means[name]:.3f} from the transistors")
-        worst = max(worst, abs(mean - means[name]))
-    return worst
 
 
 def report(runs, means, values, lsb):

@@ -50,8 +50,7 @@ def analog_power(env, logic, folder):
     code, cpu_seconds = converter.run_ngspice(folder)
     log = (folder / "run.log").read_text(errors="replace")
     print(f"analog: ngspice took {cpu_seconds / 60:.1f} CPU minutes", flush=True)
-    bad = [line.strip() for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    bad = converter.failures(log)
     if code != 0 or bad:
         raise converter.BenchError(f"ngspice failed (exit {code}): {'; '.join(bad[:3])}; see {folder / 'run.log'}")
 
@@ -82,7 +81,10 @@ def main(argv=None):
             print("trial run: no total")
             return 0
 
-        from lissar import logic_power
+        try:
+            from lissar import logic_power
+        except ImportError as error:
+            raise converter.BenchError(f"no logic power: {error}") from None
 
         digital = logic_power.logic_power_uw(folder / "logic", conversions=DISCARD + KEPT)
         parts["logic_uw"] = digital["total"]

@@ -106,8 +106,10 @@ buffer's output at sampling for every conversion, and the figures of the
 converter bench. `make signoff` runs `signoff run` on every configuration in
 `signoff/`. `make layout` draws the sampler and checks it, and `make
 crossings` runs the shortest bench of each block at the crossings of the
-specification's ranges (results in `doc/crossings.md`). `make model` and `make
-datasheet` are not built yet and stop with an error that says so.
+specification's ranges (results in `doc/crossings.md`). `make flow` runs the
+kit's stock OpenROAD flow on the control logic and prints its routing
+violations and worst slack at the slow and fast corners. `make model` and
+`make datasheet` are not built yet and stop with an error that says so.
 
 ## Sampler layout
 
@@ -131,8 +133,10 @@ it.
 | `xschem/` | leaf schematics and symbols (sampler, comparator, ota, ota_bias, cmfb, DAC switch cells) |
 | `spice/` | dac, buffer and lissar_analog subcircuits, and the DAC netlist writer |
 | `rtl/` | lissar_ctrl, the SAR and interleave control with its overload guard |
+| `model/` | real-number model of the analog part and its testbench around lissar_ctrl |
+| `flow/` | OpenROAD flow settings, constraints and timing script for lissar_ctrl |
 | `benches/` | ngspice decks and the d_cosim wrapper |
-| `lissar/` | spectrum code and the converter bench |
+| `lissar/` | spectrum code, the converter, power and flow benches, and the model's runner |
 | `layout/` | Magic Tcl script of the sampler and its picture's renderer |
 | `scripts/` | writers of the sampler and stress decks |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
