@@ -355,3 +355,24 @@ break-before-make generator puts it in the circuit. Icarus 13 also refused an
 unpacked array parameter for the parameter names, so they are a string array
 variable, and `always @*` missed signals read inside a function, so the DAC
 level takes msb and lsb as arguments.
+
+## Power bench read no current
+
+The first power run at tt stopped in its measures with "no such vector
+i(vsupply)". The converter deck saves only the node voltages it needs, so
+ngspice kept no branch currents for `meas ... avg`. The deck now also saves
+the currents of the two board sources, VDD and VREF, when a bench asks for
+them, and the power bench does. The next run at tt gave 42.1 uW from VDD and
+9.1 uW from VREF over three kept conversions (`signoff sim
+signoff/lissar.toml power --corner tt`, analog part only).
+
+## Hold violations in the routed logic
+
+An early routed run of lissar_ctrl through the stock flow ended with 56 hold
+violations and -0.32 ns of hold slack. Timing repair now runs from the flow's
+post-CTS hook instead of the stock step. The hook reads the design's SDC again
+with the clock tree built, so the clock is propagated, and repairs setup and
+hold with a 0.1 ns hold margin. The
+routed block then had a worst hold slack of 0.096 ns (fast corner) and a worst
+setup slack of 18.9 ns (slow corner), with no routing violation (`make flow`).
+Which paths failed before the change was not recorded.
