@@ -372,7 +372,7 @@ An early routed run of lissar_ctrl through the stock flow ended with 56 hold
 violations and -0.32 ns of hold slack. Timing repair now runs from the flow's
 post-CTS hook instead of the stock step. The hook reads the design's SDC again
 with the clock tree built, so the clock is propagated, and repairs setup and
-hold with a 0.1 ns hold margin. The
-routed block then had a worst hold slack of 0.096 ns (fast corner) and a worst
-setup slack of 18.9 ns (slow corner), with no routing violation (`make flow`).
+hold with a 0.1 ns hold margin. The routed block then had a worst hold slack
+of 0.096 ns (fast corner) and a worst setup slack of 18.9 ns (slow corner),
+with no routing violation (`make flow`).
 Which paths failed before the change was not recorded.
