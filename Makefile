@@ -75,8 +75,16 @@ build/layout/sampler.gds: layout/sampler.tcl
 flow:
 	signoff sim signoff/lissar.toml flow
 
-model datasheet:
+model:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+# datasheet from the last signoff runs, after the frame picture from Icarus
+DATASHEET_RUNS ?= build/signoff/lissar build/signoff/sampler
+DATASHEET_FLAGS ?=
+
+datasheet:
+	$(PYTHON) -m lissar.frame_plot
+	$(PYTHON) -m lissar.datasheet $(addprefix --run ,$(DATASHEET_RUNS)) $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build
