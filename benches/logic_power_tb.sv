@@ -51,6 +51,8 @@ module logic_power_tb;
         #(3.25 * PERIOD);
         rst_n = 1'b1;
         @(negedge clk);
+        // Dump one level below the netlist as well, because OpenSTA reads
+        // activity from cell pins and leaves the netlist's own nets unused
         $dumpfile(vcd_path);
         $dumpvars(2, dut);
         $display("logic_power_tb: dump from %0.3f ns", $realtime);

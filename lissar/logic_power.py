@@ -191,6 +191,8 @@ def logic_power_uw(folder, conversions):
     """Power of the synthesised lissar_ctrl over reset and conversions at mid-scale, in uW."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Check the tools and the kit's files
     missing = [tool for tool in TOOLS if not shutil.which(tool)]
     if missing:
         raise LogicPowerError(f"{', '.join(missing)} not on PATH")
@@ -206,9 +208,11 @@ def logic_power_uw(folder, conversions):
     print(f"logic power: {DESIGN} on the typical Liberty, {conversions} conversions at mid-scale", flush=True)
     netlist = synthesise(folder, liberty)
 
-    # Run the RTL through the same frames, so a netlist that converts differently is caught
+    # Simulate the netlist for its activity
     vcd = folder / "activity.vcd"
     gates = simulate(folder, [BENCH, netlist.name, MODEL, *models], "gates", conversions, vcd)
+
+    # Run the RTL through the same frames, so a netlist that converts differently is caught
     rtl = simulate(folder, [BENCH, RTL, MODEL], "rtl", conversions)
     print(f"words: {' '.join(map(str, gates))}", flush=True)
     if gates != rtl:
@@ -216,6 +220,7 @@ def logic_power_uw(folder, conversions):
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise LogicPowerError(f"no activity in {vcd}")
 
+    # Report power with the activity of every cell pin
     script = folder / "power.tcl"
     script.write_text(POWER.format(liberty=liberty, netlist=netlist.name, design=DESIGN,
                                    constraints=CONSTRAINTS, scope=SCOPE, vcd=vcd.name))
