@@ -382,6 +382,30 @@ def report(runs, means, values, lsb):
         print(f"{key} = {value:.6g}")
 
 
+def held_residue(rows):
+    """Residue that the first kept frame receives: the settled residue of the last discarded one."""
+    return rows[DISCARD - 1]["residue"]
+
+
+def model_means(params, runs, folder):
+    """Mean of the model's eight codes for each DC input, started from the transistor run's held residue."""
+    from lissar import model
+
+    means = {}
+    for name, rows in runs.items():
+        codes = model.run_model(params, folder / name, FRAMES - DISCARD, dc=INPUTS[name] * FULL_SCALE_V,
+                                residue=held_residue(rows))
+        means[name] = float(codes.mean())
+        print(f"model at {INPUTS[name]:+.4f} of full scale: codes {' '.join(map(str, codes))}; "
+              f"mean {means[name]:.3f}", flush=True)
+    return means
+
+
+def model_error(model, transistor):
+    """Worst difference of the mean of eight codes, model against transistors."""
+    return max(abs(model[name] - transistor[name]) for name in transistor)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="+", choices=list(INPUTS),
@@ -396,16 +420,25 @@ def main(argv=None):
         chosen = args.only or list(INPUTS)
         print(f"converter at {env['SIGNOFF_CORNER']}: {len(chosen)} ngspice runs of {args.frames} conversions")
         started = time.time()
-        with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        trial = bool(args.only) or args.frames != FRAMES
+
+        # Measure the model's parameters beside the four runs. Noise is left
+        # out, because the agreement compares means of eight codes.
+        with ThreadPoolExecutor(max_workers=len(chosen) + 1) as pool:
             jobs = [pool.submit(run_one, env, name, INPUTS[name] * FULL_SCALE_V, logic, args.frames)
                     for name in chosen]
+            if not trial:
+                from lissar import model_params
+                measured = pool.submit(model_params.measure, env, folder / "model_params", noise=False)
             files = dict(job.result() for job in jobs)
+            params = None if trial else measured.result()
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"simulations done in {time.time() - started:.0f} s wall, "
-              f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU minutes for the {len(chosen)} runs")
+              f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU minutes for the {len(chosen)} runs"
+              f"{'' if trial else ' and the block simulations of the model'}")
         vdd = float(env["SIGNOFF_VDD"])
         runs = {name: frames(read_waves(path), vdd, args.frames) for name, path in files.items()}
-        if args.only or args.frames != FRAMES:
+        if trial:
             lsb = lsb_volts(float(env["SIGNOFF_VREF"]))
             for name, rows in runs.items():
                 for n, row in enumerate(rows):
@@ -425,7 +458,11 @@ def main(argv=None):
             print(f"overload_recovery_lsb = {overload_recovery(runs, means):.6g}")
         except BenchError as error:
             print(f"no overload_recovery_lsb: {error}")
-    except (BenchError, OSError, ValueError) as error:
+
+        # Run the model from each run's state after the discarded frames
+        model = model_means(params, runs, folder / "model")
+        print(f"model_error_lsb = {model_error(model, means):.6g}")
+    except (RuntimeError, OSError, ValueError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1
     return 0

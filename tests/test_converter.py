@@ -309,3 +309,20 @@ def test_top_min_includes_the_overloaded_frames():
     runs["minus"][0]["top_min"] = -0.07
     runs["plus"][1]["top_min"] = -0.02
     assert converter.figures(runs, 0.9)[1]["top_min_v"] == pytest.approx(-0.07)
+
+
+def test_held_residue_is_the_last_discarded_frame():
+    rows = [{"residue": 0.001 * n} for n in range(converter.FRAMES)]
+    assert converter.held_residue(rows) == rows[converter.DISCARD - 1]["residue"]
+
+
+def test_model_error_takes_the_worst_input_in_both_orders():
+    transistor = {"low": 31.0, "zero": 127.5, "high": 224.125}
+    model = {"low": 31.25, "zero": 127.0, "high": 224.0}
+    assert converter.model_error(model, transistor) == pytest.approx(0.5)
+    assert converter.model_error(transistor, model) == pytest.approx(0.5)
+
+
+def test_model_error_refuses_a_missing_input():
+    with pytest.raises(KeyError):
+        converter.model_error({"low": 31.0}, {"low": 31.0, "zero": 127.5})

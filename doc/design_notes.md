@@ -376,3 +376,28 @@ hold with a 0.1 ns hold margin. The routed block then had a worst hold slack
 of 0.096 ns (fast corner) and a worst setup slack of 18.9 ns (slow corner),
 with no routing violation (`make flow`).
 Which paths failed before the change was not recorded.
+
+## Logic power from OpenSTA
+
+The first synthesis for the power bench ran `dfflibmap` and `abc` before the
+kit's cells were declared, so Yosys did not know their pin directions and
+`check -assert` stopped on outputs without drivers. The Liberty is now read
+with `read_liberty -lib` first. With only the netlist's own nets in the VCD,
+OpenSTA annotated 40 of 656 pins and gave the rest its default activity. The
+testbench now dumps the cell pins too, and the bench stops on any pin left
+without simulated activity.
+
+The power bench gave 44.1 uW for the logic at tt, against a 20 uW share of the
+budget (`signoff sim signoff/lissar.toml power --corner tt`, total 95.35 uW,
+so the row is met). Most of it is clock power in the 42 flip-flops, which
+are clocked every cycle, and the kit has no falling-edge flip-flop, so each
+of the 25 falling-edge registers gets its own clock inverter (about 4.2 uW).
+Each flip-flop's clock pin in the kit's Liberty has state-dependent power
+tables and also a default table without a condition, and OpenSTA adds the
+default table at full weight on top of the others. On one sg13g2_dfrbpq_1
+with D held low, a trial gave 0.643 uW as read and 0.260 uW with the default
+table removed from a copy of the Liberty, against 0.258 uW worked out from the
+tables. The bench reports OpenSTA's figure on the kit's Liberty as it stands,
+which overstates the logic by about 18 uW. The netlist has no clock tree, so
+the buffers that the flow adds are not counted. Clock gating with the kit's
+sg13g2_lgcp_1 has not been tried.
