@@ -85,8 +85,11 @@ def compile_model(folder):
     return target
 
 
-def run_model(params, folder, conversions, dc=None, tone=None, residue=0.0, first_held=1):
-    """Run the model for a DC input or a tone (amplitude_v, bin, points), and return the codes."""
+def run_model(params, folder, conversions, dc=None, tone=None, residue=0.0):
+    """Run the model for a DC input or a tone (amplitude_v, bin, points), and return the codes.
+
+    lissar_ctrl leaves reset with ph low, so Cr2 is held first and `residue` starts on it.
+    """
     if (dc is None) == (tone is None):
         raise ValueError("give either dc or tone")
     folder = Path(folder)
@@ -99,7 +102,7 @@ def run_model(params, folder, conversions, dc=None, tone=None, residue=0.0, firs
         codes_path.unlink()
 
     command = ["vvp", "-n", str(target), f"+model_params={params_path}", f"+conversions={int(conversions)}",
-               f"+codes={codes_path}", f"+residue={residue!r}", f"+first_held={int(first_held)}"]
+               f"+codes={codes_path}", f"+residue={residue!r}"]
     if dc is not None:
         command.append(f"+dc={float(dc)!r}")
     else:

@@ -15,11 +15,10 @@ module lissar_model_tb;
     logic [3:0]  lsb;
     logic [7:0]  data;
     logic        valid;
-    logic        model_ph;
     real         vin = 0.0;
 
     real    dc, amplitude, residue;
-    integer tone_bin, points, conversions, first_held;
+    integer tone_bin, points, conversions;
     bit     tone;
     string  codes_path;
     integer codes_file;
@@ -33,14 +32,10 @@ module lissar_model_tb;
     );
 
     lissar_model model (
-        .vin(vin), .trk(trk), .trk_top(trk_top), .cr_on(cr_on), .ph(model_ph), .buf_on(buf_on),
+        .vin(vin), .trk(trk), .trk_top(trk_top), .cr_on(cr_on), .ph(ph), .buf_on(buf_on),
         .hold(hold), .dac_en(dac_en), .cmp_clk(cmp_clk), .msb(msb), .lsb(lsb),
         .cmp_p(cmp_p), .cmp_n(cmp_n)
     );
-
-    // lissar_ctrl always starts with Cr2 held. Invert ph into the model for a
-    // start with Cr1 held, which swaps the two capacitors' roles throughout.
-    assign model_ph = (first_held == 1) ? ~ph : ph;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -48,7 +43,6 @@ module lissar_model_tb;
     initial begin
         tone = 1'b0;
         residue = 0.0;
-        first_held = 2;
         if (!$value$plusargs("conversions=%d", conversions) || conversions < 1)
             $fatal(1, "lissar_model_tb: +conversions=N not given");
         if (!$value$plusargs("codes=%s", codes_path))
@@ -64,9 +58,6 @@ module lissar_model_tb;
         end else
             $fatal(1, "lissar_model_tb: give +dc=V or +amplitude=V +bin=K +points=N");
         void'($value$plusargs("residue=%f", residue));
-        void'($value$plusargs("first_held=%d", first_held));
-        if (first_held != 1 && first_held != 2)
-            $fatal(1, "lissar_model_tb: +first_held must be 1 or 2, not %0d", first_held);
 
         codes_file = $fopen(codes_path, "w");
         if (codes_file == 0)
@@ -74,13 +65,10 @@ module lissar_model_tb;
         $display("lissar_model_tb: %0d conversions", conversions);
     end
 
-    // Start with the residue on the first held capacitor
+    // Start with the residue on Cr2, which lissar_ctrl holds first because ph leaves reset low
     initial begin
         #(PERIOD_NS);
-        if (first_held == 1)
-            model.residue_1 = residue;
-        else
-            model.residue_2 = residue;
+        model.residue_2 = residue;
         #(RESET_NS - PERIOD_NS);
         rst_n = 1'b1;
     end
