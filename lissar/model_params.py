@@ -34,21 +34,23 @@ KICK_V = 0.155
 CR_NODE_F = 151e-15
 
 # Array deck: one DC level a frame, sampled onto the array, then read at the
-# mid-scale code. The last frame at zero input steps each unit and LSB.
-LEVELS_V = (-0.8, -0.5333, -0.2667, 0.0, 0.2667, 0.5333, 0.8)
-FRAME_NS = 400
+# mid-scale code. The last frame is at zero input and toggles each unit and
+# LSB on its own and back, so the top plates stay within a unit of balance.
+LEVELS_V = (-0.8, -0.4, 0.4, 0.8, 0.0)
+FRAME_NS = 300
 ARRAY_TRACK_NS = 10
 TRK_LAG_NS = 3
-LOAD_NS = 200
-READ_NS = 280
-RELEASE_NS = 300
-INPUT_STEP_NS = 340
-STEP_NS = 15
-FIRST_STEP_NS = 290
+LOAD_NS = 190
+READ_NS = 240
+RELEASE_NS = 250
+INPUT_STEP_NS = 270
+STEP_NS = 12
+FIRST_STEP_NS = 250
+ARRAY_MAX_STEP_NS = 5
 
 # Comparator: bisection on the differential input, then the integration time
 COMPARATOR_SPAN_V = 0.04
-BISECTIONS = 14
+BISECTIONS = 10
 COMPARATOR_CLOCK_NS = 5
 COMPARATOR_STOP_NS = 30
 REGENERATION_V = 0.3
@@ -232,12 +234,12 @@ def residue_figures(results):
 # Sampler and DAC
 
 def array_steps():
-    """Code edges of the last frame: (name, line, level), each measured edge named."""
-    edges = [(f"lsb_weight_{k}", f"lsb{k}", 1) for k in range(LSB_BITS)]
-    edges += [(None, f"lsb{k}", 0) for k in range(LSB_BITS)]
-    edges += [(f"msb_weight_{i}", f"msb{i}", 0) for i in reversed(range(MID_UNITS))]
-    edges += [(None, f"msb{i}", 1) for i in range(MID_UNITS)]
-    edges += [(f"msb_weight_{i}", f"msb{i}", 1) for i in range(MID_UNITS, UNITS)]
+    """Code edges of the last frame: (name, line, level), each line toggled from mid-scale and back."""
+    edges = []
+    lines = [(f"lsb_weight_{k}", f"lsb{k}", 0) for k in range(LSB_BITS)]
+    lines += [(f"msb_weight_{i}", f"msb{i}", 1 if i < MID_UNITS else 0) for i in range(UNITS)]
+    for name, line, mid in lines:
+        edges += [(name, line, 1 - mid), (None, line, mid)]
     return edges
 
 
@@ -248,12 +250,7 @@ def array_deck(env):
     frames = len(LEVELS_V)
     last = (frames - 1) * FRAME_NS
     edges = array_steps()
-    # Lines that move together share one edge time
-    times, when = [], last + FIRST_STEP_NS
-    for position, (name, line, level) in enumerate(edges):
-        if position and (name is not None or edges[position - 1][0] is not None):
-            when += STEP_NS
-        times.append(when)
+    times = [last + FIRST_STEP_NS + position * STEP_NS for position in range(len(edges))]
     stop = times[-1] + STEP_NS
 
     inputs = {+1: [], -1: []}
@@ -261,7 +258,7 @@ def array_deck(env):
     for frame, level in enumerate(LEVELS_V):
         start = frame * FRAME_NS
         for sign in inputs:
-            inputs[sign].append((start - FRAME_NS + INPUT_STEP_NS if frame else 0.5, vcm + sign * level / 2))
+            inputs[sign].append((start - FRAME_NS + INPUT_STEP_NS if frame else 1.0, vcm + sign * level / 2))
         track += [(start + ARRAY_TRACK_NS, vdd), (start + ARRAY_TRACK_NS + SAMPLE_AFTER_NS, 0)]
         trk += [(start + ARRAY_TRACK_NS + TRK_LAG_NS, vdd),
                 (start + ARRAY_TRACK_NS + SAMPLE_AFTER_NS + TRK_LAG_NS, 0)]
@@ -317,7 +314,7 @@ vcrn crn 0 {vref / 6}
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(topp) v(topn)
-tran 2n {stop}n
+tran 2n {stop}n 0 {ARRAY_MAX_STEP_NS}n
 let top = v(topp) - v(topn)
 {chr(10).join(reads)}
 {chr(10).join(echoes)}
@@ -362,6 +359,16 @@ def comparator_deck(env):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
     clock = COMPARATOR_CLOCK_NS
+
+    def decide(difference, result, step_ns=0.05):
+        lines = [f"let positive = {vcm} + {difference} / 2",
+                 f"let negative = {vcm} - {difference} / 2",
+                 "alter vinp dc = $&positive",
+                 "alter vinn dc = $&negative",
+                 f"tran {step_ns}n {COMPARATOR_STOP_NS}n"]
+        if result:
+            lines.append(f"meas tran {result} find v(cmp_p) at={(COMPARATOR_STOP_NS - 2) * 1e-9:.6g}")
+        return "\n".join("  " + line for line in lines)
     return preamble(env, "lissar comparator, trip point by bisection and integration time") + f"""
 * inputs about the top plates' common mode, clock and loads as in the analog top
 vinp inp 0 {vcm}
@@ -375,55 +382,39 @@ xon cmp_n outn vdd vss sg13g2_buf_1
 .options method=gear reltol=1e-4
 .control
 save v(cmp_p) v(cmp_n) v(clk_g) v(xcmp.o1) v(xcmp.o2)
-let low = -{COMPARATOR_SPAN_V}
-let high = {COMPARATOR_SPAN_V}
-let vcm = {vcm}
+
+* Each tran makes a new plot where the vectors of the last one are out of
+* sight, so the bisection keeps its state in shell variables.
+set low = -{COMPARATOR_SPAN_V}
+set high = {COMPARATOR_SPAN_V}
 
 * decisions at both ends of the span
-let diff = low
-let positive = vcm + diff / 2
-let negative = vcm - diff / 2
-alter vinp dc = $&positive
-alter vinn dc = $&negative
-tran 0.05n {COMPARATOR_STOP_NS}n
-meas tran decided_low find v(cmp_p) at={(COMPARATOR_STOP_NS - 2) * 1e-9:.6g}
-let diff = high
-let positive = vcm + diff / 2
-let negative = vcm - diff / 2
-alter vinp dc = $&positive
-alter vinn dc = $&negative
-tran 0.05n {COMPARATOR_STOP_NS}n
-meas tran decided_high find v(cmp_p) at={(COMPARATOR_STOP_NS - 2) * 1e-9:.6g}
-echo "result decided_low $&decided_low"
-echo "result decided_high $&decided_high"
+{decide("$low", "decided_low")}
+set decided_low = "$&decided_low"
+{decide("$high", "decided_high")}
+set decided_high = "$&decided_high"
+echo "result decided_low $decided_low"
+echo "result decided_high $decided_high"
 
 * bisection of the trip point
-let step = 0
-while step < {BISECTIONS}
-  let diff = (low + high) / 2
-  let positive = vcm + diff / 2
-  let negative = vcm - diff / 2
-  alter vinp dc = $&positive
-  alter vinn dc = $&negative
-  tran 0.05n {COMPARATOR_STOP_NS}n
-  meas tran decided find v(cmp_p) at={(COMPARATOR_STOP_NS - 2) * 1e-9:.6g}
+repeat {BISECTIONS}
+  let trial = ($low + $high) / 2
+  set trial = "$&trial"
+{decide("$trial", "decided")}
   if decided > {vdd / 2}
-    let high = diff
+    set high = "$trial"
   else
-    let low = diff
+    set low = "$trial"
   end
-  let step = step + 1
 end
-let trip = (low + high) / 2
-echo "result trip_v $&trip"
+let trip = ($low + $high) / 2
+set trip = "$&trip"
+echo "result trip_v $trip"
 
 * integration time, from the clock to the first latch node reaching the NMOS threshold
-let diff = trip + 0.005
-let positive = vcm + diff / 2
-let negative = vcm - diff / 2
-alter vinp dc = $&positive
-alter vinn dc = $&negative
-tran 0.01n {COMPARATOR_STOP_NS}n
+let diff = $trip + 0.005
+set diff = "$&diff"
+{decide("$diff", None, 0.01)}
 let first = (v(xcmp.o1) + v(xcmp.o2)) / 2 + abs(v(xcmp.o1) - v(xcmp.o2)) / 2
 meas tran clocked when v(clk_g)={vdd / 2} rise=1
 meas tran regenerating when first={REGENERATION_V} rise=1
@@ -463,11 +454,11 @@ wrdata comparator_noise.txt inoise_spectrum
 """
 
 
-def comparator_noise(folder, integration_s):
+def comparator_noise(path, integration_s):
     """Input-referred rms noise: the input density near 1/(2T), over a 1/(2T) noise bandwidth."""
-    table = np.loadtxt(folder / "comparator_noise.txt")
-    if table.ndim != 2 or table.shape[1] < 2 or not np.isfinite(table).all():
-        raise ValueError(f"{folder / 'comparator_noise.txt'}: not a table of frequency and density")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] < 2 or not np.isfinite(table).all():
+        raise ValueError(f"{path}: not a table of frequency and density")
     frequency, density = table[:, 0], table[:, 1]
     if (density <= 0).any():
         raise ValueError("the comparator's input noise density is not positive")
@@ -599,7 +590,8 @@ def measure(env, folder, noise=True):
         if not 0 < integration < COMPARATOR_STOP_NS * 1e-9:
             raise BenchError(f"comparator integration time {integration * 1e9:.3f} ns is not within the clock phase")
         simulate(folder / "comparator_noise", comparator_noise_deck(env))
-        comparator_v, density, bandwidth = comparator_noise(folder / "comparator_noise", integration)
+        comparator_v, density, bandwidth = comparator_noise(folder / "comparator_noise" / "comparator_noise.txt",
+                                                             integration)
         log = simulate(folder / "noise", noise_deck(env))
         terms = noise_figures(parse_results(log, ["unit_f", "top_noise_v"]), temp_c)
         terms["noise_comparator_v"] = comparator_v
