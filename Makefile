@@ -75,7 +75,16 @@ build/layout/sampler.gds: layout/sampler.tcl
 flow:
 	signoff sim signoff/lissar.toml flow
 
-model datasheet:
+# model bench at tt, then the spectrum of its codes
+MODEL_RUN := build/model/spec/model/tt
+model: netlists build/layout/sampler.gds
+	set -o pipefail; signoff sim signoff/lissar.toml model --corner tt --samples 0 --out build/model | tee build/model.log
+	@test -s $(MODEL_RUN)/tone/codes.txt || { echo "make model: the bench wrote no codes"; exit 1; }
+	$(PYTHON) -m lissar.model_bench --plot $(MODEL_RUN)/tone/codes.txt doc/model_spectrum.png
+	@grep -E '^(sndr_db|noise_[a-z]+_v|loop_gain_[12]|residue_[a-z_0-9]+|sampler_c[23]|comparator_offset_v) = ' \
+	  $(MODEL_RUN)/command.log
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -48,7 +48,7 @@ class ModelError(RuntimeError):
 
 
 def write_params(params, path):
-    lines = [f"{name} = {value!r}" for name, value in params.items()]
+    lines = [f"{name} = {int(value) if name == 'seed' else float(value)!r}" for name, value in params.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -55,7 +55,9 @@ def margin_report(params, folder, sndr):
     groups = {
         "noise terms": NOISE_TERMS,
         "distortion (sampler c2, c3)": ["sampler_c2", "sampler_c3"],
-        "weights": [name for name in IDEAL if name.startswith(("msb_weight", "lsb_weight"))] + ["attenuation"],
+        "unit weights": [name for name in IDEAL if name.startswith("msb_weight")],
+        "LSB weights": [name for name in IDEAL if name.startswith("lsb_weight")],
+        "attenuation": ["attenuation"],
         "comparator offset": ["comparator_offset_v"],
     }
     for noise in NOISE_TERMS:
