@@ -62,15 +62,24 @@ def margin_report(params, folder, sndr):
     }
     for noise in NOISE_TERMS:
         groups[noise] = [noise]
+    gains = {}
     for label, names in groups.items():
         without = quiet(params, names, folder / "margin")
+        gains[label] = without - sndr
         print(f"margin: without {label} the model gives {without:.2f} dB ({without - sndr:+.2f} dB)", flush=True)
     loop = dict(params)
     loop["residue_gain_1"] = loop["residue_gain_2"] = IDEAL["residue_gain_1"]
     loop["residue_settle_error"] = 0.0
     with_ideal_gain = tone_sndr(loop, folder / "margin")[0]
+    label = f"the loop gain (at {IDEAL['residue_gain_1']})"
+    gains[label] = with_ideal_gain - sndr
     print(f"margin: with the loop gain at {IDEAL['residue_gain_1']} the model gives {with_ideal_gain:.2f} dB "
           f"({with_ideal_gain - sndr:+.2f} dB)", flush=True)
+
+    # name the worst group, leaving out the sum of the noise terms
+    single = {label: gain for label, gain in gains.items() if label != "noise terms"}
+    worst = max(single, key=single.get)
+    print(f"margin: {worst} takes the most, {single[worst]:.2f} dB", flush=True)
 
 
 def bench():
