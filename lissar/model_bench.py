@@ -1,23 +1,25 @@
 """Model bench: block parameters, then the model's SNDR."""
 
 import argparse
-import math
 import os
 import resource
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from lissar.converter import BenchError
-from lissar.model import (BAND_BINS, CODES, DISCARD, FULL_SCALE_V, IDEAL, TONE_BIN, TONE_POINTS, ModelError,
-                          run_model, write_params)
+from lissar.model import (BAND_BINS, CODES, DISCARD, FULL_SCALE_V, IDEAL, LSB_BITS, TONE_BIN, TONE_POINTS,
+                          UNITS, ModelError, run_model, write_params)
 from lissar.model_params import measure
 from lissar.spectrum import sndr_db
 
 ROOT = Path(__file__).resolve().parents[1]
 TONE_DBFS = -1.0
+LIMITS = ROOT / "signoff/lissar.limits.toml"
+SNDR_ROW = "model_sndr"
 NOISE_TERMS = ["noise_sampler_v", "noise_residue_v", "noise_buffer_v", "noise_comparator_v"]
 SETTINGS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF",
             "SIGNOFF_VCM", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
@@ -33,6 +35,14 @@ def environment():
     env = {name: os.environ[name] for name in SETTINGS}
     env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED") or str(NOMINAL_SEED)
     return env
+
+
+def sndr_limit():
+    """The SNDR row's minimum, from the locked limits."""
+    rows = [row for row in tomllib.loads(LIMITS.read_text()).get("spec", []) if row.get("name") == SNDR_ROW]
+    if len(rows) != 1 or "min" not in rows[0]:
+        raise BenchError(f"{LIMITS}: no single row {SNDR_ROW} with a min")
+    return float(rows[0]["min"])
 
 
 def tone_sndr(params, folder):
@@ -86,6 +96,7 @@ def bench():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     seed = int(env["SIGNOFF_SEED"])
+    limit = sndr_limit()
     print(f"model bench at {env['SIGNOFF_CORNER']}, {env['SIGNOFF_TEMP']} C, VDD {env['SIGNOFF_VDD']} V, "
           f"seed {seed}", flush=True)
 
@@ -105,15 +116,17 @@ def bench():
     for capacitor in (1, 2):
         gain = params[f"residue_gain_{capacitor}"] * (1 - params["residue_settle_error"])
         print(f"loop_gain_{capacitor} = {gain:.6g}")
-    units = np.array([params[f"msb_weight_{i}"] for i in range(15)])
+    units = np.array([params[f"msb_weight_{i}"] for i in range(UNITS)])
     print(f"msb_weight_spread_lsb = {units.max() - units.min():.6g}")
+    print(f"lsb_weight_total_lsb = {sum(params[f'lsb_weight_{k}'] for k in range(LSB_BITS)):.6g}")
 
     # tone through the model
     sndr, codes = tone_sndr(params, folder / "tone")
     print(f"model: {TONE_DBFS:g} dBFS tone at bin {TONE_BIN} of {TONE_POINTS}, codes in "
           f"{folder / 'tone' / 'codes.txt'}", flush=True)
     print(f"sndr_db = {sndr:.6g}")
-    if sndr < 64:
+    if sndr < limit:
+        print(f"model: SNDR below {limit:g} dB, so each group of terms is put back to ideal in turn", flush=True)
         margin_report(params, folder, sndr)
     return 0
 
