@@ -89,7 +89,7 @@ def margin_report(params, folder, sndr):
     # name the worst group, leaving out the sum of the noise terms
     single = {label: gain for label, gain in gains.items() if label != "noise terms"}
     worst = max(single, key=single.get)
-    print(f"margin: {worst} takes the most, {single[worst]:.2f} dB", flush=True)
+    print(f"margin: the largest cost is {worst}, {single[worst]:.2f} dB", flush=True)
 
 
 def bench():
