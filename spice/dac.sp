@@ -104,7 +104,7 @@ xcp14 topp botp14 cap_cmim w=10.0u l=10.0u m=1
 xup15 botp15 busp vgp vdd en en_b vref vdd vss dac_unit_sw
 xcp15 topp botp15 cap_cmim w=10.0u l=10.0u m=1
 * P side bridge, its bottom plate on the top plate to keep the LSB node clean
-xcap lsbp topp cap_cmim w=10.200u l=10.200u m=1
+xcap lsbp topp cap_cmim w=10.045u l=10.045u m=1
 * P side LSBs, k Cu each
 xlp3 lbotp3 lsb3 en vref vdd vss dac_lsb_sw
 xclp3_0 lsbp lbotp3 cap_cmim w=10.0u l=10.0u m=1
@@ -183,7 +183,7 @@ xcn14 topn botn14 cap_cmim w=10.0u l=10.0u m=1
 xun15 botn15 busn vgn vdd en en_b vref vdd vss dac_unit_sw
 xcn15 topn botn15 cap_cmim w=10.0u l=10.0u m=1
 * N side bridge, its bottom plate on the top plate to keep the LSB node clean
-xcan lsbn topn cap_cmim w=10.200u l=10.200u m=1
+xcan lsbn topn cap_cmim w=10.045u l=10.045u m=1
 * N side LSBs, k Cu each
 xln3 lbotn3 lsbn3 en vref vdd vss dac_lsb_sw
 xcln3_0 lsbn lbotn3 cap_cmim w=10.0u l=10.0u m=1

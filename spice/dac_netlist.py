@@ -6,9 +6,9 @@ from pathlib import Path
 UNIT = 10.0            # um, 10 x 10 um cap_cmim = 150 fF
 TOP_WIRE_FF = 40       # estimated wiring on each top plate
 LSB_WIRE_FF = 15       # estimated parasitic on each LSB node (MIM top plates, short wiring)
-# The LSB steps measured on this netlist came out 3% short with Ca sized for the
-# wiring alone, as if the LSB node carried about 90 fF. Ca is sized for that.
-LSB_NODE_FF = 90
+# Wiring plus the reset switch's drain on each LSB node. Steps read against the
+# units' own steps in the model bench's DAC deck put the node near this figure.
+LSB_NODE_FF = 20
 BUS_WIRE_FF = 50       # estimated sampling bus wiring
 CR_WIRE_FF = 5         # estimated wiring on each residue capacitor node
 ENABLE_DELAY = "sg13g2_dlygate4sd3_1"   # plate drivers' NMOS halves after their PMOS halves, codes after dac_en
