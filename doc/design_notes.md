@@ -10,7 +10,9 @@ on the LSB node (Ca = Cu + Cp_L/15). The weight check on the DAC netlist
 (a deck run at tt outside the repository, not kept) measured the four LSB steps at 7.84, 3.83, 1.91 and 0.96
 LSB, 14.55 LSB in all against 15. The array behaved as if the LSB node carried
 about 90 fF. Ca was resized for that (10.2 um square), and the same check then
-gave 8.08, 3.95, 1.97 and 0.99 LSB, 15.00 in all.
+gave 8.08, 3.95, 1.97 and 0.99 LSB, 15.00 in all. This change was later undone,
+because the benches in the repository read the steps 3% heavy (see "LSB array
+3% heavy").
 
 ## Converter run hung in d_cosim
 
@@ -401,3 +403,32 @@ tables. The bench reports OpenSTA's figure on the kit's Liberty as it stands,
 which overstates the logic by about 18 uW. The netlist has no clock tree, so
 the buffers that the flow adds are not counted. Clock gating with the kit's
 sg13g2_lgcp_1 has not been tried.
+
+## Model bench block simulations
+
+The first DAC deck of the model bench ended on a 0.8 V input and stepped the
+units one after another without returning them, so the top plates ended about
+0.7 V off balance and the last unit read 10.2 LSB instead of 16. The zero
+input now comes last, and each code line is toggled alone and back, so the
+plates stay within one unit of balance. With 12 ns a step the LSB switches had
+not settled at ss_hot and ss_cold, and the steps are now 25 ns long. The
+comparator's bisection first lost its vectors, because each `tran` starts a
+new plot, and it now keeps its state in `set` variables. The parameter file
+was first written with `np.float64(...)` text, which the model could not read,
+and nominal runs give an empty SIGNOFF_SEED, for which the bench uses seed 1.
+The array deck took 82 CPU seconds. Driving the code lines straight, a
+five-level staircase and reltol 1e-3, which moves a weight by under 0.005 LSB,
+brought it to about 28 CPU seconds.
+
+## LSB array 3% heavy
+
+The model bench's DAC deck read the four LSB steps at 1.0314 times their
+binary weights at every corner, 15.46 LSB in all against 15, and the sampler
+bench's fit gave 1.029 to 1.032. Both read each step against the units' own
+steps. The earlier weight check that led to the 10.2 um bridge was run outside
+the repository and not kept, so why it read 3% short cannot be traced. The
+heavy LSBs cost about 3 dB of the model's SNDR at tt and ss_hot, where it
+stood 0.4 to 0.6 dB above 64 dB. The bridge is now sized for 20 fF on the LSB
+node (15 fF of wiring and the reset switch's drain), 10.045 um square, and the
+model bench at tt reads 15.03 LSB in all and 67.8 dB
+(`signoff sim signoff/lissar.toml model --corner tt`, against 64.6 dB before).
