@@ -302,8 +302,8 @@ transient operating point.
   worth 15.46 LSB and every 16-code segment ends with a 0.46 LSB step. This
   matches Ca (sized for 90 fF on the LSB node) against the netlist's 15 fF
   wiring plus the junctions on that node, and it disagrees with the earlier
-  weight check, which gave 15.00. It is not fixed, and its share of the noise
-  budget has not been checked.
+  weight check, which gave 15.00. The bridge was resized later (see "LSB
+  array 3% heavy").
 - Plates and bus below ground after fall 11. When dac_en falls, the LSB arrays
   go to ground while the unit plates float, and the floating plates follow the
   LSB node down. In the sampler bench at ff_cold after code 13, topp fell from
