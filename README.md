@@ -108,8 +108,33 @@ converter bench. `make signoff` runs `signoff run` on every configuration in
 crossings` runs the shortest bench of each block at the crossings of the
 specification's ranges (results in `doc/crossings.md`). `make flow` runs the
 kit's stock OpenROAD flow on the control logic and prints its routing
-violations and worst slack at the slow and fast corners. `make model` and
-`make datasheet` are not built yet and stop with an error that says so.
+violations and worst slack at the slow and fast corners.
+
+`make model` runs the model bench at tt. The bench first simulates the blocks
+at the corner and mismatch sample: the residue transfer of each residue
+capacitor, a staircase of DC inputs through the sampler with every DAC step,
+the comparator's trip point and its noise, and the buffer's noise with the
+unit capacitor. Each noise term is printed as an estimate. It writes
+`model.params` in its run folder, converts a -1 dBFS tone at bin 61 of 4096
+through the real-number model in Icarus with lissar_ctrl, and prints
+`sndr_db`, the noise terms and the loop gain of each capacitor. When the SNDR
+misses its row, the bench prints what each group of terms costs. `make model`
+then writes the spectrum to `doc/model_spectrum.png`.
+
+`make datasheet` writes `doc/datasheet.md` from the tables that the last
+`signoff run` of each configuration left in `build/signoff/`, with the frame
+picture `doc/frame_timing.png` from an Icarus run of lissar_ctrl.
+
+The `logic` bench runs lissar_ctrl around the model in Icarus, holds the codes
+of DC inputs and a slow ramp to their expected values together with the frame
+rules, the overload guard and the valid handshake, and counts the outputs left
+unknown after reset. The `power` bench simulates the analog top over three
+conversions at mid-scale and integrates the currents of VDD and VREF. It adds
+the logic's power from OpenSTA: lissar_ctrl is synthesised with Yosys onto the
+kit's typical Liberty, the gate netlist is simulated around the model in
+Icarus for the pins' activity, and `report_power` reads that activity with the
+clock and loads of `flow/constraint.sdc`. You can run the logic part alone with
+`python3 -m lissar.logic_power --folder build/logic_power`.
 
 ## Sampler layout
 
@@ -135,11 +160,11 @@ it.
 | `rtl/` | lissar_ctrl, the SAR and interleave control with its overload guard |
 | `model/` | real-number model of the analog part and its testbench around lissar_ctrl |
 | `flow/` | OpenROAD flow settings, constraints and timing script for lissar_ctrl |
-| `benches/` | ngspice decks and the d_cosim wrapper |
-| `lissar/` | spectrum code, the converter, power and flow benches, and the model's runner |
+| `benches/` | ngspice decks, the d_cosim wrapper and the Icarus testbenches of the logic |
+| `lissar/` | spectrum code, the converter, model, logic, power and flow benches, the model's block simulations and runner, and the datasheet writer |
 | `layout/` | Magic Tcl script of the sampler and its picture's renderer |
 | `scripts/` | writers of the sampler and stress decks |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, outside CI |
 | `tests/` | pytest tests, their inputs and the planted faults |
-| `doc/` | design review, design notes, crossings and the layout picture |
+| `doc/` | datasheet, design review, design notes, crossings, and the spectrum, frame and layout pictures |
