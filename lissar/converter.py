@@ -431,7 +431,7 @@ def main(argv=None):
                 from lissar import model_params
                 measured = pool.submit(model_params.measure, env, folder / "model_params", noise=False)
             files = dict(job.result() for job in jobs)
-            params = None if trial else measured.result()
+            params = None if trial else measured.result() | {"seed": 1}
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"simulations done in {time.time() - started:.0f} s wall, "
               f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU minutes for the {len(chosen)} runs"
