@@ -27,7 +27,8 @@ so, and its part stands in ``signoff/pending``.
        fall 2, decisions at rise 3 to 10, DAC moves at fall 3 to 10, cr_on
        falls at rise 11, hold and ph at fall 11.
      - ``tests/test_ctrl.py`` (no DAC control moves while trk is high, at
-       least 35 ns from the mid-scale load to the first fire), converter bench
+       least 35 ns from the mid-scale load to the first fire), ``logic_bench``
+       (the same frame rules around the model), converter bench
    * - R2
      - Both LSB arrays started at ground and trials only raised them, so each
        LSB step was half its weight and 8.5 LSB of every 16-LSB segment could
@@ -36,7 +37,8 @@ so, and its part stands in ``signoff/pending``.
      - N-side LSBs go to VREF at the mid-scale load, and each trial raises the
        P capacitor and lowers the N one. Both arrays sit at ground in track.
      - converter bench input at 40.3 LSB, off the 16-code grid (printed as
-       ``off_grid_error_lsb``); DAC weight check on the DAC netlist
+       ``off_grid_error_lsb``); the model bench's DAC deck, which reads every
+       unit and LSB step
    * - R3
      - With Vct at 0.30 V the low top plate fell to -0.08 V at full scale, and
        off switches to nodes held at Vct leaked 0.1 to 1.5 LSB at 105 C into
@@ -45,8 +47,8 @@ so, and its part stands in ``signoff/pending``.
      - Vct = VREF/2 = 0.45 V keeps the top plates above about +0.06 V. The top
        plate switches are minimum-length NMOS, which leak less than the long
        ones at ff and 105 C.
-     - converter bench prints ``top_min_v``; the fast-hot crossing is not run
-       yet (``corner-crossings`` in ``signoff/pending``)
+     - ``converter_top_min_v``; the fast-hot crossing in ``make crossings``
+       (``doc/crossings.md``)
    * - R4
      - The residue capacitor swap, the hold release and bias-on shared one edge,
        and a 0.1 to 0.3 ns overlap lost 6 to 36% of the residue.
@@ -72,7 +74,8 @@ so, and its part stands in ``signoff/pending``.
      - serious
      - Cu = 150 fF, comparator noise at most 0.5 mV rms, buffer noise at most
        70 uV, sampler designed for -80 dBc at typical.
-     - ``model_sndr`` (the model is not built yet)
+     - ``model_sndr`` at every corner and mismatch sample, with the noise
+       terms printed by the model bench
    * - R7
      - Parasitic capacitance on the LSB node shortens the LSB range and leaves
        a sawtooth error every 16 LSB.
@@ -80,14 +83,16 @@ so, and its part stands in ``signoff/pending``.
      - The LSB node is on the MIM top plates, the bridge capacitor's bottom
        plate is on the top plate, and Ca is sized from LSB steps measured on
        the DAC netlist.
-     - DAC weight check on the DAC netlist; converter input off the grid
+     - the model bench's DAC deck and ``model_sndr`` (see R27); converter
+       input off the grid
    * - R8
      - The CPU time of a whole sign-off run was over the aim and the converter
        run was not measured.
      - serious
      - The converter run was timed at typical first, and its four inputs run
        side by side.
-     - CPU time printed by the converter bench
+     - CPU time printed by the converter and model benches; the wall time of
+       a whole CI run
    * - R9
      - In the AC loop bench the switched-capacitor CMFB is open at the
        operating point, so a small current mismatch puts the outputs on a rail.
@@ -108,7 +113,9 @@ so, and its part stands in ``signoff/pending``.
      - minor
      - The model is to start from the transistor run's state after two frames.
        The converter prints the buffer output common mode per frame.
-     - converter printout; ``model_agreement`` (not built yet)
+     - converter printout; ``model_agreement``, for which the converter bench
+       runs the model from each run's held residue after the two discarded
+       frames
    * - R12
      - At track start a plate at the opposite extreme to the input meets the
        boosted gate, which can push a bus switch towards 1.42 V.
@@ -158,7 +165,7 @@ so, and its part stands in ``signoff/pending``.
        resistor into a diode-connected device, and the ibias port is gone.
      - every buffer and converter row runs with this bias
 
-Findings R18 to R26 come from a review of the first converter that worked at
+Findings R18 to R27 come from a review of the first converter that worked at
 typical, made by reading its netlists, benches and waveforms and by a
 clean-clone CI run, and from the work that followed it.
 
@@ -185,6 +192,8 @@ clean-clone CI run, and from the work that followed it.
      - ``converter_loop_gain``, ``converter_loop_gain_max``,
        ``converter_overload_recovery_lsb`` (the +-0.75 runs start at 1.056 of
        the opposite full scale); guard checks in ``tests/tb_lissar_ctrl.sv``
+       and ``logic_bench``; the datasheet states the shaped range, one LSB
+       inside each rail
    * - R19
      - Every converter run at ff_cold stopped with "timestep too small", and
        the bench's retries hid the same stop at tt and ss_cold.
@@ -255,3 +264,12 @@ clean-clone CI run, and from the work that followed it.
        from an inverter on VREF, carries the plate down to the buffer output.
      - ``converter_overload_recovery_lsb``, which is given only when frame 0
        reaches the rail
+   * - R27
+     - The bridge capacitor was sized from a weight check that was run outside
+       the repository. The model bench's DAC deck and the sampler bench's fit
+       both read every LSB step 3% heavy, which left a 0.46 LSB step at the
+       end of every 16-code segment and cost about 3 dB of the model's SNDR.
+     - serious
+     - The bridge is sized for the LSB node's own 20 fF, and the model bench
+       prints the total of the LSB weights.
+     - ``model_sndr``; ``lsb_weight_total_lsb`` printed by the model bench
