@@ -18,20 +18,26 @@ SAMPLE_AFTER_NS = 2 * PERIOD_NS
 SAMPLING_UNITS = 16
 MID_UNITS = 8
 
-# Residue transfers: each one starts in hold, drops hold and toggles ph, and
-# tracks from TRACK_NS to TRACK_END_NS. Cr1 gets a charge pulse before the
-# first and the third, and every held residue is read off its capacitor.
-TRANSFER_NS = 280
-HOLD_END_NS = 15
-PH_NS = 17
-TRACK_NS = 40
-TRACK_END_NS = 260
-HELD_READ_NS = 14
-SETTLED_READ_NS = 258
+# Residue transfers on the converter's frame: track from the frame start to
+# the sampling instant, hold and dac_en from 2.5 periods, a residue step onto
+# the top plates at the last DAC step, cr_on low at 11 periods, then hold low
+# and ph toggled together. Frame -1 only captures the residue that the first
+# transfer feeds back from Cr1.
+#
+# Frame -2 runs first with no step, because the buffer's output common mode
+# needs a whole frame to settle from the operating point. Without it the top
+# plates sit at about 0.58 V in hold at ss_cold, where the residue switch is
+# nearly off and Cr1 takes up a third of a late residue step.
+TRANSFER_NS = 12 * PERIOD_NS
+HOLD_START_NS = 2.5 * PERIOD_NS
+RESIDUE_STEP_NS = 10.5 * PERIOD_NS - 5
+CAPTURE_NS = 11 * PERIOD_NS
+SWAP_NS = 11.5 * PERIOD_NS
+FIRST_FRAME_NS = 5
 TRANSFERS = [("a", 1), ("b", 2), ("c", 1), ("d", 2)]
-PULSES_LSB = {"a": 1.5, "c": -3.0}
-KICK_V = 0.155
-CR_NODE_F = 151e-15
+STEPS_LSB = (2.5, 0.5, -4.0, -2.0)
+TOP_NODE_F = 2.9e-12
+RESIDUE_MAX_STEP_NS = 10
 
 # Array deck: one DC level a frame, sampled onto the array, then read at the
 # mid-scale code. The last frame is at zero input and toggles each unit and
@@ -140,46 +146,54 @@ def residue_deck(env):
     vcm = float(env["SIGNOFF_VCM"])
     vref = float(env["SIGNOFF_VREF"])
     lsb = 2 * vref / CODES
-    stop = len(TRANSFERS) * TRANSFER_NS
 
-    hold, track, phase, pulses = [], [], [], []
-    ph = 0
-    for index, (name, _) in enumerate(TRANSFERS):
-        start = index * TRANSFER_NS
-        ph = 1 - ph
-        hold += [(start + HOLD_END_NS, 0), (start + TRACK_END_NS + 2, vdd)]
-        phase.append((start + PH_NS, vdd * ph))
-        track += [(start + TRACK_NS, vdd), (start + TRACK_END_NS, 0)]
-        if name in PULSES_LSB:
-            current = PULSES_LSB[name] * lsb / 2 * CR_NODE_F / 10e-9
-            pulses += [(start + 2.5, current), (start + 12.5, 0)]
-    vg_high = vcm + vdd
-    vg = [(t, vg_high if level else 0) for t, level in track]
+    # frame starts on the deck's time axis, frame -2 first
+    starts = [FIRST_FRAME_NS + index * TRANSFER_NS for index in range(len(TRANSFERS) + 2)]
+    stop = starts[-1] + HOLD_START_NS + 2
 
+    # release hold before the first track, then one frame after another
+    hold, track, buffer_on, capture, phase, steps = [(2, 0)], [], [], [], [], []
+    ph = 1
+    for frame, start in enumerate(starts, start=-2):
+        track += [(start, vdd), (start + SAMPLE_AFTER_NS, 0)]
+        buffer_on += [(start, vdd), (start + HOLD_START_NS, 0)]
+        capture.append((start, vdd))
+        hold.append((start + HOLD_START_NS, vdd))
+        if frame < len(TRANSFERS) - 1:
+            ph = 1 - ph
+            capture.append((start + CAPTURE_NS, 0))
+            hold.append((start + SWAP_NS, 0))
+            phase.append((start + SWAP_NS, vdd * ph))
+            if frame < -1:
+                continue
+            current = STEPS_LSB[frame + 1] * lsb / 2 * TOP_NODE_F / 10e-9
+            steps += [(start + RESIDUE_STEP_NS, current), (start + RESIDUE_STEP_NS + 10, 0)]
+    vg = [(t, vcm + vdd if level else 0) for t, level in track]
+
+    # held residue on the top plates before cr_on falls, as the converter reads it
     reads = []
     for index, (name, capacitor) in enumerate(TRANSFERS):
-        start = index * TRANSFER_NS
-        sample = start + TRACK_NS + SAMPLE_AFTER_NS
-        reads.append(f"meas tran held_{name} find held{capacitor} at={(start + HELD_READ_NS) * 1e-9:.6g}")
-        reads.append(f"meas tran sample_{name} find top at={sample * 1e-9:.6g}")
-        reads.append(f"meas tran settled_{name} find top at={(start + SETTLED_READ_NS) * 1e-9:.6g}")
+        before, start = starts[index + 1], starts[index + 2]
+        reads.append(f"meas tran held_{name} find top at={(before + CAPTURE_NS - 2) * 1e-9:.6g}")
+        reads.append(f"meas tran sample_{name} find top at={(start + SAMPLE_AFTER_NS - 0.5) * 1e-9:.6g}")
+        reads.append(f"meas tran settled_{name} find out at={(start + HOLD_START_NS - 1) * 1e-9:.6g}")
     echoes = [f'echo "result {kind}_{name} $&{kind}_{name}"'
               for name, _ in TRANSFERS for kind in ("held", "sample", "settled")]
 
     return preamble(env, "lissar residue transfer, four transfers alternating Cr1 and Cr2") + f"""
-* input held off mid-scale, so the bottom plates kick the top plates at every bias-on
-vinp sigp 0 {vcm + KICK_V}
-vinn sign 0 {vcm - KICK_V}
+* input at mid-scale, as a DC input leaves the top plates at the end of a conversion
+vinp sigp 0 {vcm}
+vinn sign 0 {vcm}
 rinp sigp busp 1k
 rinn sign busn 1k
 
 * controls through kit buffers, bus switch gates as the booster drives them
 {driven("hold", pwl(vdd, hold))}
 {driven("dac_en", pwl(vdd, hold))}
-{driven("ph", pwl(0, phase))}
-{driven("buf_on", pwl(0, track))}
+{driven("ph", pwl(vdd, phase))}
+{driven("buf_on", pwl(0, buffer_on))}
 {driven("trk_top", pwl(0, track))}
-{driven("cr_on", pwl(0, track))}
+{driven("cr_on", pwl(0, capture))}
 vvgp vgp 0 {pwl(0, vg)}
 vvgn vgn 0 {pwl(0, vg)}
 
@@ -189,9 +203,9 @@ xdac busp busn vgp vgn topp topn bufp bufn crp crn
 + dac_en trk_top cr_on ph vref vdd vss dac
 xbuf crp crn bufp bufn vct buf_on hold vref vdd vss buffer
 
-* residue charge onto Cr1 while it sits alone, before ph brings it to the buffer
-icr1p 0 xdac.cr1p {pwl(0, pulses, 0.5)}
-icr1n xdac.cr1n 0 {pwl(0, pulses, 0.5)}
+* residue step onto the top plates while the capturing capacitor is on them
+itopp 0 topp {pwl(0, steps, 0.5)}
+itopn topn 0 {pwl(0, steps, 0.5)}
 
 .ic v(topp)={vcm} v(topn)={vcm} v(xdac.lsbp)={vcm} v(xdac.lsbn)={vcm}
 + v(xdac.cr1p)={vcm} v(xdac.cr1n)={vcm} v(xdac.cr2p)={vcm} v(xdac.cr2n)={vcm}
@@ -202,11 +216,10 @@ icr1n xdac.cr1n 0 {pwl(0, pulses, 0.5)}
 .nodeset v(vct)=0.45 v(xbuf.xcore.vicm)=0.15 v(xbuf.xcore.vbn)=0.42 v(xbuf.xcore.vbp)=0.58
 .nodeset v(xbuf.xcore.vcp)=0.43 v(xbuf.xcore.vcn)=0.61 v(bufp)=0.45 v(bufn)=0.45 v(crp)=0.15 v(crn)=0.15
 .control
-save v(topp) v(topn) v(xdac.cr1p) v(xdac.cr1n) v(xdac.cr2p) v(xdac.cr2n)
-tran 2n {stop}n
+save v(topp) v(topn) v(bufp) v(bufn)
+tran 2n {stop:.3f}n 0 {RESIDUE_MAX_STEP_NS}n
 let top = v(topp) - v(topn)
-let held1 = v(xdac.cr1p) - v(xdac.cr1n)
-let held2 = v(xdac.cr2p) - v(xdac.cr2n)
+let out = v(bufp) - v(bufn)
 {chr(10).join(reads)}
 {chr(10).join(echoes)}
 .endc
@@ -215,8 +228,13 @@ let held2 = v(xdac.cr2p) - v(xdac.cr2n)
 
 
 def residue_figures(results):
-    """Gain of each residue capacitor, settled, and the settling error at the sampling instant."""
-    gains, errors = {}, []
+    """Gain of each residue capacitor and the settling error at the sampling instant.
+
+    The gains are those of the settled buffer output, scaled so that each gain
+    times (1 - settling error) is exactly the slope of the sampled top plates
+    against the held residue, which is the converter's loop gain.
+    """
+    sampled_gains, errors = {}, []
     for capacitor in (1, 2):
         first, second = [name for name, held in TRANSFERS if held == capacitor]
         held = results[f"held_{first}"] - results[f"held_{second}"]
@@ -225,10 +243,11 @@ def residue_figures(results):
         if abs(held) < 1e-4:
             raise ValueError(f"Cr{capacitor}: held residues differ by {held * 1e3:.3f} mV only, too little for a gain")
         if settled == 0:
-            raise ValueError(f"Cr{capacitor}: the settled top plates did not move")
-        gains[capacitor] = settled / held
+            raise ValueError(f"Cr{capacitor}: the settled buffer output did not move")
+        sampled_gains[capacitor] = sampled / held
         errors.append(1 - sampled / settled)
-    return gains[1], gains[2], float(np.mean(errors))
+    settle = float(np.mean(errors))
+    return sampled_gains[1] / (1 - settle), sampled_gains[2] / (1 - settle), settle
 
 
 # Sampler and DAC

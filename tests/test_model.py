@@ -88,6 +88,18 @@ def test_residue_gains_and_settling_come_back():
     assert settle == pytest.approx(1e-3, rel=1e-6)
 
 
+def test_loop_gain_is_the_sampled_slope():
+    print("taking each capacitor's loop gain from the sampled top plates when the settling errors differ")
+    results = residue_results(0.96, 0.95, 0.0)
+    for name, capacitor in model_params.TRANSFERS:
+        error = 2e-3 if capacitor == 1 else -1e-3
+        results[f"sample_{name}"] = 0.002 + (results[f"settled_{name}"] - 0.002) * (1 - error)
+    gain_1, gain_2, settle = model_params.residue_figures(results)
+    assert settle == pytest.approx(0.5e-3, rel=1e-6)
+    assert gain_1 * (1 - settle) == pytest.approx(0.96 * (1 - 2e-3))
+    assert gain_2 * (1 - settle) == pytest.approx(0.95 * (1 + 1e-3))
+
+
 def test_equal_held_residues_fail():
     print("refusing transfers whose held residues are equal")
     results = residue_results(0.96, 0.95, 0.0)
