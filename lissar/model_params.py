@@ -27,7 +27,7 @@ MID_UNITS = 8
 # Frame -2 runs first with no step, because the buffer's output common mode
 # needs a whole frame to settle from the operating point. Without it the top
 # plates sit at about 0.58 V in hold at ss_cold, where the residue switch is
-# nearly off and Cr1 takes up a third of a late residue step.
+# nearly off and Cr1 takes up less than a fifth of a late residue step.
 TRANSFER_NS = 12 * PERIOD_NS
 HOLD_START_NS = 2.5 * PERIOD_NS
 RESIDUE_STEP_NS = 10.5 * PERIOD_NS - 5
