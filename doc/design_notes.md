@@ -432,3 +432,21 @@ stood 0.4 to 0.6 dB above 64 dB. The bridge is now sized for 20 fF on the LSB
 node (15 fF of wiring and the reset switch's drain), 10.045 um square, and the
 model bench at tt reads 15.03 LSB in all and 67.8 dB
 (`signoff sim signoff/lissar.toml model --corner tt`, against 64.6 dB before).
+
+## Residue deck against the converter
+
+The model bench's first residue deck read its held residue off a floating
+capacitor and placed Cr1's residue with a charge pulse. It ran 280 ns
+transfers from the operating point, where the top plates sat near 0.57 V at
+the ss corners and the residue capacitors' 1/0.13 um switches were nearly
+off. One capacitor therefore read 0.03 to 0.05 above the converter's loop
+gain (1.013 and 0.984 at ss_cold, 0.944 and 0.997 at ss_hot). The deck now
+runs on the converter's frame after one settling frame. It steps the residue
+onto the top plates at the last DAC step, reads it before cr_on falls as the
+converter does, and takes the gain at the sampling instant. It gives 0.962
+and 0.962 at tt, 0.955 and 0.955 at ss_hot, 0.965 and 0.964 at ss_cold, and
+0.969 and 0.970 at ff_cold (`signoff sim signoff/lissar.toml model --corner
+C --samples 0`), against 0.962, 0.954 and 0.962 for the worse capacitor in the
+converter bench at tt, ss_hot and ss_cold. A steady frame keeps the top plates
+near 0.45 V, where the switches conduct well. Whether a first frame after
+reset meets the nearly-off switch in the converter has not been checked.
