@@ -108,6 +108,7 @@ module logic_tb;
     bit  frame_done = 1'b0;
     bit  guarded = 1'b0;
     bit  after_guard = 1'b0;
+    bit  reset_hold = 1'b1;
     int  guard_frames = 0;
 
     wire monitoring = (rst_n === 1'b1);
@@ -235,13 +236,18 @@ module logic_tb;
         else if (monitoring) begin
             hold_fall = $realtime;
             #0.001;
-            check(cr_fall < hold_fall && cr_fall > hold_rise, "hold fell before cr_on");
-            if (guarded) begin
+            if (reset_hold) begin
+                reset_hold = 1'b0;
+                check(trk === 1'b1 && near(trk_change, hold_fall) && buf_on === 1'b1 && cr_on === 1'b1,
+                      "reset: hold did not fall at rise 0 with buf_on rising");
+            end else if (guarded) begin
+                check(cr_fall < hold_fall && cr_fall > hold_rise, "hold fell before cr_on");
                 check(near(hold_fall - hold_rise, 9.5 * PERIOD),
                       $sformatf("guard: hold high for %0.3f ns", hold_fall - hold_rise));
                 check(trk === 1'b1 && near(trk_change, hold_fall) && buf_on === 1'b1 && cr_on === 1'b1,
                       "guard: hold did not fall at rise 0 with buf_on rising");
             end else begin
+                check(cr_fall < hold_fall && cr_fall > hold_rise, "hold fell before cr_on");
                 check(cr_on === 1'b0, "hold fell while cr_on was high");
                 check(near(hold_fall - hold_rise, 9.0 * PERIOD),
                       $sformatf("hold high for %0.3f ns", hold_fall - hold_rise));

@@ -91,7 +91,10 @@ module lissar_ctrl (
             cr_active   <= 1'b0;
             word        <= 8'd0;
             word_valid  <= 1'b0;
-            guard       <= 1'b0;
+            // Hold the buffer in reset as after a rail code. Its switched-capacitor
+            // CMFB is otherwise first set at fall 2 of frame 0, and frame 0 tracks
+            // at whatever common mode the power-up left.
+            guard       <= 1'b1;
         end else begin
             cycle <= next_cycle;
             case (next_cycle)

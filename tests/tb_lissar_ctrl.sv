@@ -66,9 +66,10 @@ module tb_lissar_ctrl;
                   msb, lsb, data, valid}) !== 1'bx;
     endfunction
 
-    function automatic bit outputs_low();
-        return {trk, trk_top, cr_on, ph, buf_on, hold, dac_en, cmp_clk,
-                msb, lsb, data, valid} === '0;
+    // Reset holds the buffer, so hold is the only output high
+    function automatic bit outputs_in_reset();
+        return hold === 1'b1 && {trk, trk_top, cr_on, ph, buf_on, dac_en, cmp_clk,
+                                 msb, lsb, data, valid} === '0;
     endfunction
 
     // Comparator with an output latch, from a DC input in LSB
@@ -98,13 +99,16 @@ module tb_lissar_ctrl;
     int  ph_toggles = 0;
     bit  frame_done = 1'b0;
     bit  guarded = 1'b0;
+    bit  reset_hold = 1'b0;
     int  guard_frames = 0;
 
     // Keep the monitors quiet while the reset is asserted
     wire monitoring = (rst_n === 1'b1);
 
-    always @(negedge rst_n)
+    always @(negedge rst_n) begin
         guarded = 1'b0;
+        reset_hold = 1'b1;
+    end
 
     // Check for unknown outputs on every clock edge
     always @(clk) begin
@@ -217,13 +221,18 @@ module tb_lissar_ctrl;
         else if (monitoring) begin
             hold_fall = hold_changed;
             #0.001;
-            check(cr_fall < hold_fall && cr_fall > hold_rise, "hold fell before cr_on");
-            if (guarded) begin
+            if (reset_hold) begin
+                reset_hold = 1'b0;
+                check(trk === 1'b1 && near(trk_change, hold_fall) && buf_on === 1'b1 && cr_on === 1'b1,
+                      "reset: hold did not fall at rise 0 with buf_on rising");
+            end else if (guarded) begin
+                check(cr_fall < hold_fall && cr_fall > hold_rise, "hold fell before cr_on");
                 check(near(hold_fall - hold_rise, 9.5 * PERIOD),
                       $sformatf("guard: hold high for %0.3f ns", hold_fall - hold_rise));
                 check(trk === 1'b1 && near(trk_change, hold_fall) && buf_on === 1'b1 && cr_on === 1'b1,
                       "guard: hold did not fall at rise 0 with buf_on rising");
             end else begin
+                check(cr_fall < hold_fall && cr_fall > hold_rise, "hold fell before cr_on");
                 check(cr_on === 1'b0, "hold fell while cr_on was high");
                 check(near(hold_fall - hold_rise, 9.0 * PERIOD),
                       $sformatf("hold high for %0.3f ns", hold_fall - hold_rise));
@@ -329,7 +338,7 @@ module tb_lissar_ctrl;
         #1.0;
         rst_n = 1'b0;
         #(3.0 * PERIOD);
-        check(outputs_known() && outputs_low(), "outputs not low in reset");
+        check(outputs_known() && outputs_in_reset(), "outputs not at their reset levels");
         release_reset();
 
         $display("tb_lissar_ctrl: conversions of DC inputs");
@@ -363,9 +372,9 @@ module tb_lissar_ctrl;
         #(6.3 * PERIOD);
         rst_n = 1'b0;
         #1.0;
-        check(outputs_known() && outputs_low(), "outputs not low after a reset in mid-frame");
+        check(outputs_known() && outputs_in_reset(), "outputs not at their reset levels after a reset in mid-frame");
         #(2.0 * PERIOD);
-        check(outputs_known() && outputs_low(), "outputs moved while in reset");
+        check(outputs_known() && outputs_in_reset(), "outputs moved while in reset");
         release_reset();
         convert(-42.3, "after reset");
         convert(42.8, "after reset");
