@@ -95,11 +95,12 @@ C {sg13g2_pr/rppd.sym} 1280 400 0 0 {name=R4 w=0.5u l=145u model=rppd body=vss s
 C {devices/lab_pin.sym} 1280 370 2 0 {name=l54 sig_type=std_logic lab=vicm}
 C {devices/lab_pin.sym} 1280 430 2 0 {name=l55 sig_type=std_logic lab=vss}
 T {Vicm = VREF/6} 1320 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 2 0 {name=l56 sig_type=std_logic lab=vct}
 C {devices/lab_pin.sym} 0 630 2 0 {name=l57 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 320 600 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 600 0 0 {name=C2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 2 0 {name=l58 sig_type=std_logic lab=vicm}
+T {C1 and C2 are 12 um squares, so Vct and Vicm come within 2% of their levels 0.3 us after VREF has risen. As 2 pF each they were still about 20% low when the first frame after reset began (ff, 1.08 V, 105 C). Both are used only while hold is high, and the kick when hold falls has decayed by the next hold.} 0 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 630 2 0 {name=l59 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 640 600 0 0 {name=C3 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 570 2 0 {name=l60 sig_type=std_logic lab=vbp}
