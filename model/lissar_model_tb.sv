@@ -65,11 +65,13 @@ module lissar_model_tb;
         $display("lissar_model_tb: %0d conversions", conversions);
     end
 
-    // Start with the residue on Cr2, which lissar_ctrl holds first because ph leaves reset low
+    // Start with the residue on Cr2, which lissar_ctrl holds first because ph leaves reset low.
+    // Place it a cycle before the release, because ph first settles under reset with hold
+    // high, which the model takes as a guard and clears Cr2.
     initial begin
-        #(PERIOD_NS);
-        model.residue_2 = residue;
         #(RESET_NS - PERIOD_NS);
+        model.residue_2 = residue;
+        #(PERIOD_NS);
         rst_n = 1'b1;
     end
 

@@ -40,6 +40,15 @@ def test_model_without_feedback_is_a_plain_quantizer(tmp_path):
 
 # Echoed results
 
+def test_start_residue_reaches_the_first_frame(tmp_path):
+    # The agreement run starts the model from the transistor run's held residue, so
+    # the residue given must still be on Cr2 when the first frame feeds it back.
+    print("first codes for a held residue of -0.8, 0 and +0.8 LSB at a DC input of 0.04 LSB")
+    first = [model.run_model(model.IDEAL, tmp_path / str(n), 2, dc=0.0003, residue=r * LSB)[0]
+             for n, r in enumerate((-0.8, 0.0, 0.8))]
+    assert first[0] > first[1] > first[2]
+
+
 def test_results_are_read_by_name():
     print("reading echoed results among other log lines")
     log = "Note: fine\nresult held_a 0.0125\n  result top_0 -7.3e-01  \nheld_a = 3\n"

@@ -38,13 +38,16 @@ The figures below come from one `make crossings` run on commit 6fcfca4
 | converter_short | +0.75, guard frame code against kept mean | -0.5 LSB | -0.5 LSB | -1.5 LSB | at most 2 LSB |
 | converter_short | largest kept residue | 0.40 LSB | 0.43 LSB | 1.09 LSB | at most 1.5 LSB |
 | converter_short | lowest top plate, kept frames | 0.128 V | 0.125 V | 0.108 V | at least -0.05 V |
-| converter_short | lowest top plate, overloaded frame | -0.097 V | 0.034 V | -0.031 V | at least -0.05 V |
+| converter_short | lowest top plate, overloaded frame | -0.097 V (-0.024 V, see below) | 0.034 V | -0.031 V | at least -0.05 V |
 
 Every block works at every crossing. One figure misses its row:
 
-- At ff_hot_low the top plates dip to -0.097 V in the overloaded frame, at the
-  mid-scale load after a start beyond full scale. The kept frames stay above
-  +0.12 V. This case is listed in `signoff/pending` and is not mended yet.
+- At ff_hot_low the top plates dipped to -0.097 V in the overloaded frame, at
+  the mid-scale load after a start beyond full scale. Frame 0 tracked at a
+  common mode left by power-up. Since the buffer is held in reset and the Vct
+  decoupling is 216 fF, one converter_short run at ff_hot_low gave -0.024 V
+  for that frame, with the kept frames as in the table. The other columns and
+  the other benches were not rerun after that change.
 
 The ff_cold_wcs run of the +0.75 start stopped once in ngspice with "timestep
 too small" at 10.17 us and finished on the bench's retry at a 1 ns maximum

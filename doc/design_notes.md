@@ -450,3 +450,36 @@ C --samples 0`), against 0.962, 0.954 and 0.962 for the worse capacitor in the
 converter bench at tt, ss_hot and ss_cold. A steady frame keeps the top plates
 near 0.45 V, where the switches conduct well. Whether a first frame after
 reset meets the nearly-off switch in the converter has not been checked.
+
+## Top plates below ground in the first frame after reset
+
+The crossing ff, 1.08 V, 105 C (`make crossings`) gave -0.097 V on the top
+plates in the overloaded frame of the +0.75 run, at the mid-scale load. The
+level was flat, reached about 4 ns after dac_en rose, so it was where charge
+conservation left the plate and not a race of the plate drivers. Frame 0
+tracked at a buffer output of 0.334 V (0.438 V at tt, about 0.42 V in later
+frames), for two reasons. The buffer's switched-capacitor CMFB is first set at
+fall 2 of frame 0, so frame 0 tracked at whatever common mode power-up left.
+Vct and Vicm come from an rppd divider from VREF with 2 pF on each, and Vct was
+only about 0.36 V when frame 0 began, 320 ns after the supply ramp.
+
+Holding the buffer in reset alone (lissar_ctrl resets its guard high, so hold
+is high in reset and falls at rise 0 of frame 0, as after a rail code) gave
+-0.126 V, because the held outputs followed the unsettled Vct. With the Vct
+and Vicm capacitors also cut to 12 um squares (216 fF), Vct is within 2% 0.3
+us after VREF, and the overloaded frame reached -0.024 V at that crossing
+(`signoff sim crossings/crossings.toml converter_short --corner ff_hot_low`).
+Both nodes are used only while hold is high, and their dip of about 20 mV when
+hold falls has gone by the next hold. Frame 0 now tracks near the common mode
+of every later frame, so at tt its overloaded frame reaches -0.019 V against
++0.005 V before (`signoff sim signoff/lissar.toml converter --corner tt`), and
+the kept frames' codes and lowest top plate did not change. The buffer's
+output common mode sits about 30 mV below Vct in track, which takes margin
+from the overloaded frame at every corner, and its cause has not been looked
+into.
+
+The model's testbench placed its starting residue on Cr2 one period after
+time zero. With hold now high in reset, the model took ph settling under reset
+for a guard and cleared Cr2, so the agreement runs lost the transistor run's
+held residue. The residue is now placed one period before the release of
+reset, and a test holds that it moves the first code.
