@@ -201,12 +201,10 @@ clean-clone CI run, and from the work that followed it.
      - A long step across a kit cell's edge or a regeneration failed Newton,
        and ngspice's OSDI devices do not recover from the failed iterate. The
        logic's output bridges switch in 50 ps and the bench sets
-       chgtol = 1e-15. One retry at a 1 ns step stays, printed as RETRY.
-       The ff_cold zero run still stops once, and signoff voids a run that
-       reports a stop, so the ff_cold converter rows stay pending with a
-       reason that starts with 'tool:'.
-     - the converter rows at tt, ss_hot and ss_cold; at ff_cold the retried
-       run's own figures, printed by the bench
+       chgtol = 1e-15. Runs start at a 1 ns maximum step, because at 2 ns
+       the ff_cold zero and off-grid runs still stopped once, and one retry
+       at 0.5 ns stays, printed as RETRY.
+     - the converter rows at every corner
    * - R20
      - Under xtrtol = 7 a regeneration at ff_cold fell inside one 0.12 ns
        step, and a decision kept a trial unit with the DAC 13.4 LSB above the

@@ -47,9 +47,11 @@ SAMPLE_STEP_NS = 0.5
 
 # ngspice retries a step that failed Newton from the failed iterate, where the
 # kit's OSDI models are evaluated again, so once an iterate reaches NaN no step
-# size recovers. The deck avoids such failures. Should one still stop a run, it
-# is repeated once with a 1 ns maximum step, and the output says so.
-MAX_STEPS_NS = (2, 1)
+# size recovers. The deck avoids such failures. At a 2 ns maximum step runs at
+# ff_cold still stopped, and a 1 ns step costs under 2% more CPU time, so runs
+# start at 1 ns. Should one still stop, it is repeated once at 0.5 ns, and the
+# output says so.
+MAX_STEPS_NS = (1, 0.5)
 
 CONTROLS = ["trk", "trk_top", "cr_on", "ph", "buf_on", "hold", "dac_en", "cmp_clk"]
 CONTROLS += [f"msb{i}" for i in range(14, -1, -1)] + [f"lsb{k}" for k in range(3, -1, -1)]

@@ -35,7 +35,11 @@ CAPTURE_NS = 11 * PERIOD_NS
 SWAP_NS = 11.5 * PERIOD_NS
 FIRST_FRAME_NS = 5
 TRANSFERS = [("a", 1), ("b", 2), ("c", 1), ("d", 2)]
-STEPS_LSB = (2.5, 0.5, -4.0, -2.0)
+# Each held residue is the one before times the loop gain plus its step. With
+# no step in the first frame and the rest positive, the two residues of each
+# capacitor differ by 1.5 (1 + G) and 1.5 (1 + G + G^2) LSB, never zero for
+# any gain, as a buffer fault can give.
+STEPS_LSB = (0.0, 1.5, 1.5, 3.0)
 TOP_NODE_F = 2.9e-12
 RESIDUE_MAX_STEP_NS = 10
 

@@ -84,8 +84,9 @@ lissar run ends SIGNOFF OPEN and the sampler run SIGNOFF PASS.
 ## Tools
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its
-Icarus d_cosim shim, xschem, Icarus Verilog, Magic, Netgen, KLayout, Python 3
-with NumPy and pytest, and `signoff`, the project's sign-off command
+Icarus d_cosim shim, xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys,
+OpenROAD with the stock flow scripts (`$FLOW_HOME`) and OpenSTA, Python 3 with
+NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off command
 (`signoff help` is its manual). `signoff run` judges every row of the
 specification at every corner. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in

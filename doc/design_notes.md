@@ -483,3 +483,33 @@ time zero. With hold now high in reset, the model took ph settling under reset
 for a guard and cleared Cr2, so the agreement runs lost the transistor run's
 held residue. The residue is now placed one period before the release of
 reset, and a test holds that it moves the first code.
+
+## Converter runs at ff_cold stopped at a 2 ns step
+
+With the resized bridge and the buffer held in reset, the CI run's converter
+bench at ff_cold stopped twice at a 2 ns maximum step, the zero input at
+1.88 us and the off-grid input at 5.84 us, each with a 2.5e-21 s time step.
+Both finished on the retry at 1 ns, but signoff voids a run whose output
+reports a stop, so every converter row had no figure at ff_cold, and each
+stopped run cost up to 6.5 CPU minutes before its retry. A 1 ns maximum step
+took 9.0 to 10.9 CPU minutes a run against 10.4 to 11.1 at 2 ns, so the runs
+now start at 1 ns and retry once at 0.5 ns. At ff_cold the four runs then
+finished without a stop, and every converter row was met there
+(`signoff sim signoff/lissar.toml converter --corner ff_cold`), with
+model_error_lsb 0.125 and the lowest top plate at -0.046 V in the overloaded
+frame.
+
+## Residue deck under the planted buffer fault
+
+The CI run's planted fault (the buffer's feedback capacitors at half their
+area) left the model bench with no value at ss_cold sample 1, because the
+residue deck found the two held residues of Cr2 only 0.095 mV apart and
+refused a gain. Each held residue is the one before it times the loop gain
+plus the deck's own step, and with the steps 2.5, 0.5, -4 and -2 LSB the
+difference for Cr2 vanishes near a gain of 1.69, which the fault gave there.
+signoff counts a fault as caught only when its row fails with values, so the
+fault was not caught. The steps are now 0, 1.5, 1.5 and 3 LSB, for which the
+differences are 1.5 (1 + G) and 1.5 (1 + G + G^2) LSB and never vanish. At
+ss_cold the model bench then gave 67.16 to 68.23 dB over the four samples
+and 57.98 to 58.51 dB under the fault
+(`signoff sim signoff/lissar.toml model --corner ss_cold`).
