@@ -293,6 +293,8 @@ def status_text(row, pending):
     goal = " (stretch, gates nothing)" if row.stretch else ""
     if said.startswith("met"):
         return f"met{goal}"
+    if said.startswith("measured"):
+        return "reported, no limit"
     reason = pending_reason(pending, row.config, row.name)
     if reason:
         return f"pending{goal}: {reason}"

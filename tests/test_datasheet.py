@@ -289,3 +289,9 @@ def test_edges_are_named_from_rise_zero():
 def test_pattern_must_be_eight_bits():
     with pytest.raises(frame_plot.FrameError):
         frame_plot.bench_text("1011")
+
+
+def test_row_without_a_limit_is_reported_not_unmet():
+    row = datasheet.Row("offset", "c.offset", "", "LSB", True, (None, None), "c",
+                        table={"Status": "measured on the schematic (stretch)", "Worst": "0"})
+    assert datasheet.status_text(row, {}) == "reported, no limit"

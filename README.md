@@ -45,41 +45,49 @@ scale where you rely on the shaped noise floor.
 ## Results
 
 Every figure below is from one `signoff run` of each configuration in CI's
-script (`.ci/run`) on a clean clone of commit 251473f, run on 2026-12-22. The
+script (`.ci/run`) on a clean clone of commit bcb59a8, run on 2026-12-22. The
 sampler is simulated from its extracted layout in every bench that uses it,
-the other blocks from their schematics, and the logic in d_cosim. The worst
-value over the corners tt, ss_hot, ff_cold and ss_cold is given, with where it
-occurred. signoff writes the same table to `build/signoff/NAME/spec/table.md`.
+the other blocks from their schematics, and the logic in d_cosim or Icarus.
+The worst value over the corners tt, ss_hot, ff_cold and ss_cold is given,
+with where it occurred. signoff writes the same table to
+`build/signoff/NAME/spec/table.md`, and `make datasheet` turns it into
+`doc/datasheet.md`.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | drawn sampler alone into the sampling capacitance | at most -70 dBc | -110.1 dBc | ss_cold | extracted | met |
-| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -93.4 dBc | ss_hot | extracted sampler | met |
-| sampler THD, four mismatch samples | at most -70 dBc | -101.0 dBc | tt, sample 2 | extracted sampler | met |
-| sampler THD, stretch | at most -80 dBc | -101.4 dBc | tt | extracted sampler | met |
+| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -93.2 dBc | ss_hot | extracted sampler | met |
+| sampler THD, four mismatch samples | at most -70 dBc | -101.3 dBc | tt, sample 2 | extracted sampler | met |
+| sampler THD, stretch | at most -80 dBc | -101.5 dBc | tt | extracted sampler | met |
 | switch stress at 1.32 V | at most 1.42 V | 1.375 V | ss_cold | extracted sampler | met |
 | residue buffer gain | at least 0.93 | 0.953 | ss_hot | schematic | met |
-| residue buffer settling at 167 ns | at most 2% | 0.74% | ss_hot | schematic | met |
-| buffer phase margin | at least 55 deg | 104.0 deg | tt | schematic | met |
-| CMFB phase margin | at least 55 deg | 115.8 deg | tt | schematic | met |
-| converter DC error at 27 C, 1.2 V | at most 0.75 LSB | 0.125 LSB | tt | schematic, extracted sampler | met |
-| converter DC error, every corner | at most 0.75 LSB | 0.125 LSB | tt | schematic, extracted sampler | no value at ff_cold (pending) |
-| converter loop gain, each residue capacitor | 0.93 to 0.99 | 0.954 to 0.963 | ss_hot, ss_cold | schematic, extracted sampler | no value at ff_cold (pending) |
-| largest kept residue | at most 1.5 LSB | 1.08 LSB | tt | schematic, extracted sampler | no value at ff_cold (pending) |
-| recovery after an overload | at most 2 LSB | 0.5 LSB | tt, ss_hot, ss_cold | schematic, extracted sampler | no value at ff_cold (pending) |
-| lowest top plate | at least -0.05 V | -0.007 V | ss_hot | schematic, extracted sampler | no value at ff_cold (pending) |
-| converter offset (reported, not bound) | none | 0 LSB | every corner | schematic, extracted sampler | stretch, no value at ff_cold |
+| residue buffer settling at 167 ns | at most 2% | 0.73% | ss_hot | schematic | met |
+| buffer phase margin | at least 55 deg | 104.1 deg | tt | schematic | met |
+| CMFB phase margin | at least 55 deg | 115.9 deg | tt | schematic | met |
+| converter DC error, at 27 C and 1.2 V and at every corner | at most 0.75 LSB | 0 LSB | every corner | schematic, extracted sampler | met |
+| converter loop gain, each residue capacitor | 0.93 to 0.99 | 0.955 to 0.970 | ss_hot, ff_cold | schematic, extracted sampler | met |
+| largest kept residue | at most 1.5 LSB | 0.85 LSB | ss_hot | schematic, extracted sampler | met |
+| recovery after an overload | at most 2 LSB | 0.5 LSB | every corner | schematic, extracted sampler | met |
+| lowest top plate | at least -0.05 V | -0.046 V | ff_cold | schematic, extracted sampler | met |
+| converter offset (reported, not bound) | none | 0 LSB | every corner | schematic, extracted sampler | stretch |
+| model SNDR, -1 dBFS at bin 61 of 4096, four mismatch samples | at least 64 dB | 66.2 dB | ss_hot, sample 4 | model, block parameters from schematics | met |
+| model SNDR, stretch | at least 66 dB | 67.9 dB | tt | model | met |
+| model against transistors, mean of eight codes | at most 0.4 LSB | 0.125 LSB | tt, ff_cold | model and transistors | met |
+| power at tt | at most 100 uW | 95.5 uW | tt | schematic, extracted sampler, OpenSTA | met |
+| logic bench failures | 0 | 0 | | Icarus, model | met |
+| outputs unknown after reset | 0 | 0 | | Icarus | met |
+| routing violations of lissar_ctrl | 0 | 0 | | OpenROAD | met |
+| setup slack, slow and fast corners | at least 0 ns | 18.87 ns | | OpenSTA in the flow | met |
+| hold slack, slow and fast corners | at least 0 ns | 0.101 ns | | OpenSTA in the flow | met |
 | sampler DRC and LVS | no error, match | | | extracted | met |
-| planted faults (buffer feedback, sampler layout) | caught | | | | both caught |
-| model SNDR, model agreement, power, logic bench, reset test, flow | | | | | not built yet (pending) |
+| planted faults (buffer feedback to its own side, buffer feedback capacitors at half size, overload guard on the wrong code, open boot capacitor in the sampler layout) | caught | | | | all four caught |
 
-At ff_cold the zero input's run stops once in ngspice with "timestep too
-small" and finishes on the bench's retry at a 1 ns maximum step. signoff voids
-a run whose output reports such a stop, so that corner has no converter figure
-and its rows stand in `signoff/pending` with a reason that starts with
-'tool:'. The retried run printed dc_error_lsb 0.125, loop gains 0.970,
-largest residue 1.10 LSB, recovery 1.5 LSB and lowest top plate -0.017 V. The
-lissar run ends SIGNOFF OPEN and the sampler run SIGNOFF PASS.
+Power at tt is 42.1 uW from VDD into the analog top, 9.2 uW of reference
+charge from VREF and 44.3 uW of logic. The logic figure is OpenSTA's on the
+kit's Liberty as it stands, which counts part of each flip-flop's clock power
+twice (see `doc/design_notes.md`). Both runs ended SIGNOFF PASS. That CI run
+took 52.8 minutes of wall time and 332 CPU minutes on 8 cores, over the
+45 minutes that one run may take (see `signoff/pending`).
 
 ## Tools
 
