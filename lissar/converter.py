@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lissar import model
+
 ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD_NS = 1000 / 12
@@ -391,8 +393,6 @@ def held_residue(rows):
 
 def model_means(params, runs, folder):
     """Mean of the model's eight codes for each DC input, started from the transistor run's held residue."""
-    from lissar import model
-
     means = {}
     for name, rows in runs.items():
         codes = model.run_model(params, folder / name, FRAMES - DISCARD, dc=INPUTS[name] * FULL_SCALE_V,
@@ -403,9 +403,9 @@ def model_means(params, runs, folder):
     return means
 
 
-def model_error(model, transistor):
+def model_error(modelled, transistor):
     """Worst difference of the mean of eight codes, model against transistors."""
-    return max(abs(model[name] - transistor[name]) for name in transistor)
+    return max(abs(modelled[name] - transistor[name]) for name in transistor)
 
 
 def main(argv=None):
@@ -462,8 +462,8 @@ def main(argv=None):
             print(f"no overload_recovery_lsb: {error}")
 
         # Run the model from each run's state after the discarded frames
-        model = model_means(params, runs, folder / "model")
-        print(f"model_error_lsb = {model_error(model, means):.6g}")
+        modelled = model_means(params, runs, folder / "model")
+        print(f"model_error_lsb = {model_error(modelled, means):.6g}")
     except (RuntimeError, OSError, ValueError) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         return 1

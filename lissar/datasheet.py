@@ -58,7 +58,7 @@ CONTROL_INPUT = "From the output of the same name of lissar_ctrl."
 
 CONTROL_PINS = {
     "clk": "Clock, from clk_logic of lissar_analog. Both of its edges are used.",
-    "rst_n": "Asynchronous reset, active low. Every output is low while it is asserted, and the first frame starts at the first rising clock edge after its release.",
+    "rst_n": "Asynchronous reset, active low. While it is asserted, hold is high, so the residue buffer is held, and every other output is low. The first frame starts at the first rising clock edge after its release, and hold falls on that edge.",
     "cmp_p": "Comparator decision from lissar_analog. A low cmp_p with a high cmp_n keeps the bit, and equal levels count as a low decision.",
     "cmp_n": "Comparator decision from lissar_analog.",
     "trk": "Track of the bottom plates. The analog top delays it, so the sampling switches open a few ns after the top plates are sampled.",

@@ -65,6 +65,12 @@ COMPARATOR_CLOCK_NS = 5
 COMPARATOR_STOP_NS = 30
 REGENERATION_V = 0.3
 
+# Comparator behind its clock buffer, loaded by the logic's input bridge as in the analog top
+COMPARATOR_LOADS = """xcc clk_g clk vdd vss sg13g2_buf_2
+xcmp inp inn clk_g outp outn vdd vss comparator
+xop cmp_p outp vdd vss sg13g2_buf_1
+xon cmp_n outn vdd vss sg13g2_buf_1"""
+
 RESULT = re.compile(r"^result (\w+) (\S+)\s*$")
 
 
@@ -400,10 +406,7 @@ def comparator_deck(env):
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 vclock clk 0 pulse(0 {vdd} {clock}n 0.1n 0.1n {COMPARATOR_STOP_NS}n {2 * COMPARATOR_STOP_NS}n)
-xcc clk_g clk vdd vss sg13g2_buf_2
-xcmp inp inn clk_g outp outn vdd vss comparator
-xop cmp_p outp vdd vss sg13g2_buf_1
-xon cmp_n outn vdd vss sg13g2_buf_1
+{COMPARATOR_LOADS}
 
 .options method=gear reltol=1e-4
 .control
@@ -460,10 +463,7 @@ def comparator_noise_deck(env):
 vinp inp 0 dc {vcm} ac 1
 vinn inn 0 {vcm}
 vclock clk 0 {vdd}
-xcc clk_g clk vdd vss sg13g2_buf_2
-xcmp inp inn clk_g outp outn vdd vss comparator
-xop cmp_p outp vdd vss sg13g2_buf_1
-xon cmp_n outn vdd vss sg13g2_buf_1
+{COMPARATOR_LOADS}
 vx1 xcmp.x1 0 0
 vx2 xcmp.x2 0 0
 h1 difference middle vx1 1

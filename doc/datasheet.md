@@ -63,7 +63,7 @@ The pins of lissar_ctrl are:
 | pin | direction | function |
 |---|---|---|
 | clk | input | Clock, from clk_logic of lissar_analog. Both of its edges are used. |
-| rst_n | input | Asynchronous reset, active low. Every output is low while it is asserted, and the first frame starts at the first rising clock edge after its release. |
+| rst_n | input | Asynchronous reset, active low. While it is asserted, hold is high, so the residue buffer is held, and every other output is low. The first frame starts at the first rising clock edge after its release, and hold falls on that edge. |
 | cmp_p | input | Comparator decision from lissar_analog. A low cmp_p with a high cmp_n keeps the bit, and equal levels count as a low decision. |
 | cmp_n | input | Comparator decision from lissar_analog. |
 | trk | output | Track of the bottom plates. The analog top delays it, so the sampling switches open a few ns after the top plates are sampled. |
