@@ -251,8 +251,10 @@ clean-clone CI run, and from the work that followed it.
      - The DAC's floating plates and bus made the operating point fall back to
        a transient one in the block benches.
      - minor
-     - The stress bench starts the floating nodes at Vcm with ``.ic``.
-     - ``switch_stress``
+     - The stress and sampler benches start the floating nodes at Vcm with
+       ``.ic``. The sampler bench runs three frames ahead of its record, in
+       which the error of the set start decays.
+     - ``switch_stress``, ``sampler_thd``
    * - R26
      - At ss_cold the overloaded start gave codes 242 and 12, because the
        top-plate track switch (NMOS, gate at VDD) has about 0.55 V of gate
@@ -271,3 +273,16 @@ clean-clone CI run, and from the work that followed it.
      - The bridge is sized for the LSB node's own 20 fF, and the model bench
        prints the total of the LSB weights.
      - ``model_sndr``; ``lsb_weight_total_lsb`` printed by the model bench
+   * - M7
+     - One clean-clone CI run took 52.6 min and 331 CPU minutes on 8 cores,
+       over the 45 minutes that a run may take. On a machine three times
+       slower the converter bench (28 min wall here, 70 min time-out) and the
+       sampler bench (9 min wall, 20 min time-out) would time out.
+     - serious
+     - Converter decks at xtrtol = 7 with chgtol = 1e-15, run at every corner
+       against runs without it. Sampler deck at reltol = 1e-3, with its THD
+       floor stated. Block decks of the model side by side. Benches listed
+       longest first, and each time-out three times the longest wall time of
+       its bench in a whole CI run.
+     - CI wall and CPU time; ``converter_residue_max_lsb`` and
+       ``decision_against_max_mv`` for a wrong decision

@@ -132,8 +132,9 @@ def deck(env, name, vdiff, logic, data_file, frames=FRAMES, max_step_ns=MAX_STEP
 .include {ROOT}/spice/lissar_analog.sp
 * The comparator's and the kit cells' inner nodes hold a few fC, below the
 * default 10 fC charge tolerance, so the truncation check would let a
-* regeneration fall inside one long step. Keep trtol at its default for the same reason.
-.options method=gear chgtol=1e-15
+* regeneration fall inside one long step. With that tolerance the XSPICE
+* bridges need not cut trtol to 1, and xtrtol = 7 gives the same decisions.
+.options method=gear chgtol=1e-15 xtrtol=7
 
 * supplies and reference, each through 10 ohm onto 1 nF of board decoupling
 vsupply supply 0 pwl(0 0 {ramp} {vdd})

@@ -6,6 +6,7 @@ import resource
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,8 @@ SNDR_ROW = "model_sndr"
 NOISE_TERMS = ["noise_sampler_v", "noise_residue_v", "noise_buffer_v", "noise_comparator_v"]
 SETTINGS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF",
             "SIGNOFF_VCM", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+
+MARGIN_WORKERS = 4
 
 # A nominal run has no mismatch sample and an empty SIGNOFF_SEED, so the model's noise takes this one
 NOMINAL_SEED = 1
@@ -52,14 +55,6 @@ def tone_sndr(params, folder):
     return sndr_db(codes[DISCARD:], TONE_BIN, BAND_BINS), codes[DISCARD:]
 
 
-def quiet(params, names, folder):
-    """SNDR with the named parameters put back to their ideal values."""
-    changed = dict(params)
-    for name in names:
-        changed[name] = IDEAL[name]
-    return tone_sndr(changed, folder)[0]
-
-
 def margin_report(params, folder, sndr):
     """Print the SNDR each group of terms costs, by running the model without it."""
     groups = {
@@ -72,19 +67,26 @@ def margin_report(params, folder, sndr):
     }
     for noise in NOISE_TERMS:
         groups[noise] = [noise]
-    gains = {}
+
+    # each group put back to its ideal values, then the loop gain alone
+    variants = {}
     for label, names in groups.items():
-        without = quiet(params, names, folder / "margin")
-        gains[label] = without - sndr
-        print(f"margin: without {label} the model gives {without:.2f} dB ({without - sndr:+.2f} dB)", flush=True)
-    loop = dict(params)
-    loop["residue_gain_1"] = loop["residue_gain_2"] = IDEAL["residue_gain_1"]
-    loop["residue_settle_error"] = 0.0
-    with_ideal_gain = tone_sndr(loop, folder / "margin")[0]
-    label = f"the loop gain (at {IDEAL['residue_gain_1']})"
-    gains[label] = with_ideal_gain - sndr
-    print(f"margin: with the loop gain at {IDEAL['residue_gain_1']} the model gives {with_ideal_gain:.2f} dB "
-          f"({with_ideal_gain - sndr:+.2f} dB)", flush=True)
+        variants[label] = params | {name: IDEAL[name] for name in names}
+    ideal_gain = IDEAL["residue_gain_1"]
+    loop_label = f"the loop gain (at {ideal_gain})"
+    variants[loop_label] = params | {"residue_gain_1": ideal_gain, "residue_gain_2": ideal_gain,
+                                     "residue_settle_error": 0.0}
+
+    # run the variants side by side, each in its own folder
+    with ThreadPoolExecutor(max_workers=MARGIN_WORKERS) as pool:
+        jobs = {label: pool.submit(tone_sndr, changed, folder / "margin" / f"{index:02d}")
+                for index, (label, changed) in enumerate(variants.items())}
+        gains = {label: job.result()[0] - sndr for label, job in jobs.items()}
+
+    for label in groups:
+        print(f"margin: without {label} the model gives {sndr + gains[label]:.2f} dB ({gains[label]:+.2f} dB)")
+    print(f"margin: with the loop gain at {ideal_gain} the model gives {sndr + gains[loop_label]:.2f} dB "
+          f"({gains[loop_label]:+.2f} dB)")
 
     # name the worst group, leaving out the sum of the noise terms
     single = {label: gain for label, gain in gains.items() if label != "noise terms"}

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -575,8 +576,17 @@ def measure(env, folder, noise=True):
     started = time.process_time()
     params = {"vref": vref}
 
+    # Run the block decks side by side. Each is one ngspice process and none
+    # needs another's result, so the bench's wall time is that of the longest.
+    decks = {"residue": residue_deck(env), "array": array_deck(env), "comparator": comparator_deck(env)}
+    if noise:
+        decks |= {"comparator_noise": comparator_noise_deck(env), "noise": noise_deck(env)}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        jobs = {name: pool.submit(simulate, folder / name, text) for name, text in decks.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+
     # residue transfer
-    log = simulate(folder / "residue", residue_deck(env))
+    log = logs["residue"]
     names = [f"{kind}_{name}" for name, _ in TRANSFERS for kind in ("held", "sample", "settled")]
     results = parse_results(log, names)
     gain_1, gain_2, settle = residue_figures(results)
@@ -586,7 +596,7 @@ def measure(env, folder, noise=True):
           f"residue_gain_2 {gain_2:.4f}, residue_settle_error {settle:.2e} at the sampling instant", flush=True)
 
     # sampler staircase and DAC steps
-    log = simulate(folder / "array", array_deck(env))
+    log = logs["array"]
     names = [f"top_{frame}" for frame in range(len(LEVELS_V))]
     names += [f"step_{position}" for position in range(len(array_steps()) + 1)]
     array = array_figures(parse_results(log, names), vref)
@@ -599,8 +609,7 @@ def measure(env, folder, noise=True):
     params |= {name: value for name, value in array.items() if name != "fit_error_v"}
 
     # comparator offset
-    log = simulate(folder / "comparator", comparator_deck(env))
-    results = parse_results(log, ["decided_low", "decided_high", "trip_v", "integration_s"])
+    results = parse_results(logs["comparator"], ["decided_low", "decided_high", "trip_v", "integration_s"])
     vdd = float(env["SIGNOFF_VDD"])
     if not (results["decided_low"] < vdd / 2 < results["decided_high"]):
         raise BenchError(f"the comparator does not decide both ways within +-{COMPARATOR_SPAN_V * 1e3:.0f} mV")
@@ -615,11 +624,9 @@ def measure(env, folder, noise=True):
         integration = results["integration_s"]
         if not 0 < integration < COMPARATOR_STOP_NS * 1e-9:
             raise BenchError(f"comparator integration time {integration * 1e9:.3f} ns is not within the clock phase")
-        simulate(folder / "comparator_noise", comparator_noise_deck(env))
         comparator_v, density, bandwidth = comparator_noise(folder / "comparator_noise" / "comparator_noise.txt",
                                                              integration)
-        log = simulate(folder / "noise", noise_deck(env))
-        terms = noise_figures(parse_results(log, ["unit_f", "top_noise_v"]), temp_c)
+        terms = noise_figures(parse_results(logs["noise"], ["unit_f", "top_noise_v"]), temp_c)
         terms["noise_comparator_v"] = comparator_v
         print(f"estimate: noise_sampler_v {terms['noise_sampler_v']:.3e} V rms input-referred, "
               f"2kT/(16 Cu) at {temp_c:g} C with Cu {terms['unit_f'] * 1e15:.1f} fF")

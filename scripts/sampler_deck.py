@@ -7,6 +7,9 @@ PERIOD = 1 / 12e6
 FRAME = 12 * PERIOD
 RECORD = 64
 CYCLES = 5
+# Frames ahead of the record, from a set start; the set plates leave an error
+# in the first sample that decays over about two frames.
+WARMUP = 3
 AMPLITUDE = 0.401
 # the codes take VREF at 0.9 V, its value at every corner
 VREF = 0.9
@@ -57,14 +60,15 @@ def edge(points, time, old, new):
 
 # code inputs, mid-scale then each frame's final code
 codes = [final_code(k) for k in range(RECORD)]
+frames = range(-WARMUP, RECORD)
 names = [f"msb{i}" for i in reversed(range(UNITS))] + [f"lsb{j}" for j in reversed(range(LSB_BITS))]
 mid = code_levels(MID_CODE)
 sources = []
 for bit, name in enumerate(names):
     points = [(0.0, level(mid[bit]))]
-    for k, code in enumerate(codes):
-        start = k * FRAME
-        kept = code_levels(code)[bit]
+    for k in frames:
+        start = (k + WARMUP) * FRAME
+        kept = code_levels(final_code(k))[bit]
         if kept != mid[bit]:
             edge(points, start + FINAL * PERIOD, level(mid[bit]), level(kept))
             edge(points, start + RETURN * PERIOD, level(kept), level(mid[bit]))
@@ -77,7 +81,7 @@ def frame_source(name, rise, fall, start_high=False):
         points = [(0.0, "{vdd}"), (1.0, "0")]
     else:
         points = [] if rise == 0 else [(0.0, "0")]
-    for k in range(RECORD):
+    for k in range(WARMUP + RECORD):
         start = k * FRAME
         if rise > 0:
             edge(points, start + rise * PERIOD, "0", "{vdd}")
@@ -105,6 +109,7 @@ deck = f"""Sampler distortion with the DAC as load and the residue buffer on the
 .param frame = {{12 * period}}
 .param fin = {{{CYCLES} / ({RECORD} * frame)}}
 .param amplitude = {AMPLITUDE}
+.param phase = {-360 * CYCLES * WARMUP / RECORD:g}
 
 * supplies through the board
 vsupply vdd_board 0 {{vdd}}
@@ -115,9 +120,9 @@ vreference vref_board 0 {{vref}}
 rreference vref_board vref 10
 creference vref 0 1n
 
-* tone through the source resistance
-vinp sigp 0 sin({{vcm}} {{amplitude}} {{fin}})
-vinn sign 0 sin({{vcm}} {{-amplitude}} {{fin}})
+* tone through the source resistance, at phase zero where the record starts
+vinp sigp 0 sin({{vcm}} {{amplitude}} {{fin}} 0 0 {{phase}})
+vinn sign 0 sin({{vcm}} {{-amplitude}} {{fin}} 0 0 {{phase}})
 rinp sigp inp 1k
 rinn sign inn 1k
 
@@ -158,27 +163,35 @@ xbuf crp crn bufp bufn vct buf_on hold vref vdd vss buffer
 cwire_vgp vgp vss 30f
 cwire_vgn vgn vss 30f
 
+* start the floating plates and bus at the common mode
+* Nothing holds the top plates, the bus, the LSB nodes or the residue capacitors in hold, so
+* they start from a set value. The warm-up frames settle what the set start leaves.
+.ic v(topp)={{vcm}} v(topn)={{vcm}} v(busp)={{vcm}} v(busn)={{vcm}} v(x2.lsbp)={{vcm}} v(x2.lsbn)={{vcm}}
+.ic v(x2.cr1p)={{vcm}} v(x2.cr2p)={{vcm}} v(x2.cr1n)={{vcm}} v(x2.cr2n)={{vcm}}
+
 * With the residue buffer in hold, trap stopped with a time step too small at the dac_en
 * edge of frame 36 at ss_cold and Gear did not, so this bench integrates with Gear.
-.options method=gear reltol=1e-4
+* reltol = 1e-3 takes about 0.55 of the CPU time of 1e-4, with samples within 0.012 LSB,
+* but the numerical THD floor rises from about -101 dBc to between -88 and -97 dBc.
+.options method=gear reltol=1e-3
 .control
 save v(topp) v(topn)
-tran 20n 64u
+tran 20n {WARMUP + RECORD}u
 
 * write no record if the transient stopped early
 let finish = time[length(time) - 1]
-if finish < 63.9e-6
+if finish < {WARMUP + RECORD - 0.1:g}e-6
   echo "transient stopped at $&finish s, no samples written"
 else
 
-  * read each sample at 280 ns and its residue at 940 ns, on the 20 ns grid
+  * read each sample at 280 ns and its residue at 940 ns into its frame, on the 20 ns grid
   let top_diff = v(topp) - v(topn)
   linearize top_diff
   let k = 0
   echo "writing samples.txt, residues.txt and codes.txt"
   while k < {RECORD}
-    let sample = top_diff[k * 50 + 14]
-    let residue = top_diff[k * 50 + 47]
+    let sample = top_diff[(k + {WARMUP}) * 50 + 14]
+    let residue = top_diff[(k + {WARMUP}) * 50 + 47]
     if k = 0
       echo "$&sample" > samples.txt
       echo "$&residue" > residues.txt

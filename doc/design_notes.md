@@ -513,3 +513,62 @@ differences are 1.5 (1 + G) and 1.5 (1 + G + G^2) LSB and never vanish. At
 ss_cold the model bench then gave 67.16 to 68.23 dB over the four samples
 and 57.98 to 58.51 dB under the fault
 (`signoff sim signoff/lissar.toml model --corner ss_cold`).
+
+## CI over its time
+
+One clean-clone CI run of commit 21d005f took 52.6 min of wall time and
+331 CPU minutes on 8 cores (`bash .ci/run`, 2026-12-23), against the 45 min
+that one run may take. signoff's spec check took 2300 s and its planted
+faults 806 s. The sixteen converter runs took 10.8 to 12.1 CPU minutes each
+and the converter bench 28 min of wall time, with every bench sharing the
+cores. The eight sampler runs took about 9 min, and the sixteen model runs of
+the planted buffer fault went two at a time at about 90 s each, because the
+model bench ran its block decks one after another. On a machine three times
+slower, the converter bench (70 min time-out) and the sampler bench (20 min)
+would have timed out, as the sampler bench did on the machine of one review.
+
+- Converter decks at xtrtol = 7. The decks already set chgtol = 1e-15, which
+  keeps the comparator's inner charges inside the truncation check, so the
+  XSPICE bridges no longer need trtol cut to 1. In
+  `signoff sim signoff/lissar.toml converter --corner tt,ss_hot,ff_cold,ss_cold`
+  the runs took 8.0 to 8.9 CPU minutes each against 10.8 to 12.1 in the CI
+  run above, under the same load. At tt, ff_cold and ss_cold every code was
+  the same and every residue within 0.004 LSB. At ss_hot the -0.75 run took
+  its last LSB decision of frame 4 the other way (codes 31 32 31 31 32 in
+  frames 1 to 5 became 31 32 31 32 31), where the top plates were 0.011 LSB
+  (0.08 mV) from the threshold, below the comparator's own offset of 0.43 mV
+  at tt. The mean of eight codes stayed 31.5. The rows moved by less than
+  their resolution except the lowest top plate at ff_cold, which read
+  -0.0485 V against -0.0464 V, because a coarser step reads the short dip of
+  the overloaded frame lower. That is still inside the -0.05 V row.
+- Sampler deck at reltol = 1e-3. One run took about 390 CPU seconds against
+  about 700 at 1e-4 (four runs side by side on 8 cores). Its samples and
+  residues were within 0.005 LSB of those at 1e-4 at tt and within 0.012 LSB
+  at ss_cold. The numerical floor of the THD rises, so
+  the figures are worse than the circuit: -96.7, -90.5, -97.2 and -87.8 dBc
+  at tt, ss_hot, ff_cold and ss_cold against -101.6 and -100.7 dBc at tt and
+  ss_cold at 1e-4 (`signoff sim signoff/lissar.toml sampler --corner C
+  --samples 0`). Each is far inside the -70 dBc row, and tt inside the
+  -80 dBc stretch row.
+- The model bench runs its five block decks side by side, and the margin
+  report, which runs only when the SNDR misses its row, runs its variants four
+  at a time. One model run at tt took 55 s of wall time alone, with the same
+  figures as before (67.90 dB).
+- signoff/lissar.toml lists its benches longest first, so the converter runs
+  start at once and not after the sampler runs, and each bench's time-out is
+  at least three times the longest wall time that a whole CI run measured for
+  it.
+
+## Sampler bench started from the transient operating point
+
+The sampler bench's operating point failed gmin and source stepping at tt,
+ff_cold and ss_cold and every mismatch sample, and ngspice fell back to a
+transient operating point, because nothing holds the top plates, the bus, the
+LSB nodes or the residue capacitors while hold is high. A set start with
+`.ic` had left 7.4 mV in the first sample and cost 19 dB of THD. The deck now
+starts those nodes at Vcm with `.ic`, as the stress bench does, and runs
+three frames ahead of its 64-sample record, with the tone's phase moved so the
+record is unchanged. The operating point then converges at all four corners,
+and at reltol = 1e-4 the THD read -101.6 and -100.7 dBc at tt and ss_cold
+against -101.5 and -100.2 dBc from the transient start. The three frames
+cost about 5% more time.
