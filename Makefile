@@ -37,7 +37,7 @@ signoff: netlists build/layout/sampler.gds
 	done
 
 pending:
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is empty"; fi
 
 # shortest bench of each block at the crossings, outside CI; a failed bench is logged and the rest go on
 CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs

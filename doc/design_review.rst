@@ -281,8 +281,7 @@ clean-clone CI run, and from the work that followed it.
      - serious
      - Converter decks at xtrtol = 7 with chgtol = 1e-15, run at every corner
        against runs without it. Sampler deck at reltol = 1e-3, with its THD
-       floor stated. Block decks of the model side by side. Benches listed
-       longest first, and each time-out three times the longest wall time of
-       its bench in a whole CI run.
+       floor stated. Block decks of the model side by side. Each time-out
+       three times the longest wall time of its bench in a whole CI run.
      - CI wall and CPU time; ``converter_residue_max_lsb`` and
        ``decision_against_max_mv`` for a wrong decision

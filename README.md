@@ -45,7 +45,7 @@ scale where you rely on the shaped noise floor.
 ## Results
 
 Every figure below is from one `signoff run` of each configuration in CI's
-script (`.ci/run`) on a clean clone of commit bcb59a8, run on 2026-12-22. The
+script (`.ci/run`) on a clean clone of commit 986a4d4, run on 2026-12-23. The
 sampler is simulated from its extracted layout in every bench that uses it,
 the other blocks from their schematics, and the logic in d_cosim or Icarus.
 The worst value over the corners tt, ss_hot, ff_cold and ss_cold is given,
@@ -56,24 +56,24 @@ with where it occurred. signoff writes the same table to
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | drawn sampler alone into the sampling capacitance | at most -70 dBc | -110.1 dBc | ss_cold | extracted | met |
-| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -93.2 dBc | ss_hot | extracted sampler | met |
-| sampler THD, four mismatch samples | at most -70 dBc | -101.3 dBc | tt, sample 2 | extracted sampler | met |
-| sampler THD, stretch | at most -80 dBc | -101.5 dBc | tt | extracted sampler | met |
+| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -87.8 dBc | ss_cold | extracted sampler | met |
+| sampler THD, four mismatch samples | at most -70 dBc | -93.5 dBc | tt, sample 2 | extracted sampler | met |
+| sampler THD, stretch | at most -80 dBc | -96.7 dBc | tt | extracted sampler | met |
 | switch stress at 1.32 V | at most 1.42 V | 1.375 V | ss_cold | extracted sampler | met |
 | residue buffer gain | at least 0.93 | 0.953 | ss_hot | schematic | met |
 | residue buffer settling at 167 ns | at most 2% | 0.73% | ss_hot | schematic | met |
 | buffer phase margin | at least 55 deg | 104.1 deg | tt | schematic | met |
 | CMFB phase margin | at least 55 deg | 115.9 deg | tt | schematic | met |
 | converter DC error, at 27 C and 1.2 V and at every corner | at most 0.75 LSB | 0 LSB | every corner | schematic, extracted sampler | met |
-| converter loop gain, each residue capacitor | 0.93 to 0.99 | 0.955 to 0.970 | ss_hot, ff_cold | schematic, extracted sampler | met |
-| largest kept residue | at most 1.5 LSB | 0.85 LSB | ss_hot | schematic, extracted sampler | met |
+| converter loop gain, each residue capacitor | 0.93 to 0.99 | 0.954 to 0.970 | ss_hot, ff_cold | schematic, extracted sampler | met |
+| largest kept residue | at most 1.5 LSB | 0.84 LSB | ff_cold | schematic, extracted sampler | met |
 | recovery after an overload | at most 2 LSB | 0.5 LSB | every corner | schematic, extracted sampler | met |
-| lowest top plate | at least -0.05 V | -0.046 V | ff_cold | schematic, extracted sampler | met |
+| lowest top plate | at least -0.05 V | -0.049 V | ff_cold | schematic, extracted sampler | met |
 | converter offset (reported, not bound) | none | 0 LSB | every corner | schematic, extracted sampler | stretch |
 | model SNDR, -1 dBFS at bin 61 of 4096, four mismatch samples | at least 64 dB | 66.2 dB | ss_hot, sample 4 | model, block parameters from schematics | met |
 | model SNDR, stretch | at least 66 dB | 67.9 dB | tt | model | met |
 | model against transistors, mean of eight codes | at most 0.4 LSB | 0.125 LSB | tt, ff_cold | model and transistors | met |
-| power at tt | at most 100 uW | 95.5 uW | tt | schematic, extracted sampler, OpenSTA | met |
+| power at tt | at most 100 uW | 95.6 uW | tt | schematic, extracted sampler, OpenSTA | met |
 | logic bench failures | 0 | 0 | | Icarus, model | met |
 | outputs unknown after reset | 0 | 0 | | Icarus | met |
 | routing violations of lissar_ctrl | 0 | 0 | | OpenROAD | met |
@@ -82,12 +82,20 @@ with where it occurred. signoff writes the same table to
 | sampler DRC and LVS | no error, match | | | extracted | met |
 | planted faults (buffer feedback to its own side, buffer feedback capacitors at half size, overload guard on the wrong code, open boot capacitor in the sampler layout) | caught | | | | all four caught |
 
-Power at tt is 42.1 uW from VDD into the analog top, 9.2 uW of reference
+The sampler bench integrates at reltol = 1e-3, where the numerics' own THD
+floor lies between -88 and -97 dBc over the corners, so its THD rows read that
+floor more than the sampler. At reltol = 1e-4 the same bench read -101.6 dBc
+at tt and -100.7 dBc at ss_cold, in about 1.8 times the CPU time. The
+converter runs at xtrtol = 7, which was checked at every corner against runs
+without it (see `doc/design_notes.md`).
+
+Power at tt is 42.2 uW from VDD into the analog top, 9.2 uW of reference
 charge from VREF and 44.3 uW of logic. The logic figure is OpenSTA's on the
 kit's Liberty as it stands, which counts part of each flip-flop's clock power
 twice (see `doc/design_notes.md`). Both runs ended SIGNOFF PASS. That CI run
-took 52.8 minutes of wall time and 332 CPU minutes on 8 cores, over the
-45 minutes that one run may take (see `signoff/pending`).
+took 33.6 minutes of wall time and 244 CPU minutes on 8 cores, within the
+45 minutes that one run may take but over the 30 minutes aimed at. Each bench's
+time-out is at least three times the longest wall time measured for it.
 
 ## Tools
 

@@ -554,10 +554,11 @@ would have timed out, as the sampler bench did on the machine of one review.
   report, which runs only when the SNDR misses its row, runs its variants four
   at a time. One model run at tt took 55 s of wall time alone, with the same
   figures as before (67.90 dB).
-- signoff/lissar.toml lists its benches longest first, so the converter runs
-  start at once and not after the sampler runs, and each bench's time-out is
-  at least three times the longest wall time that a whole CI run measured for
-  it.
+- Each bench's time-out in signoff/lissar.toml is at least three times the
+  longest wall time that a whole CI run measured for it. The benches were
+  also listed longest first, but signoff still ran the plain decks (sampler,
+  stress, buffer, buffer_loop) before the command benches, so the converter
+  runs start about 6 min into the spec check.
 
 ## Sampler bench started from the transient operating point
 
