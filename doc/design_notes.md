@@ -549,7 +549,9 @@ would have timed out, as the sampler bench did on the machine of one review.
   at tt, ss_hot, ff_cold and ss_cold against -101.6 and -100.7 dBc at tt and
   ss_cold at 1e-4 (`signoff sim signoff/lissar.toml sampler --corner C
   --samples 0`). Each is far inside the -70 dBc row, and tt inside the
-  -80 dBc stretch row.
+  -80 dBc stretch row. A trial at reltol = 3e-4, run beside the sixteen
+  converter runs, passed the sampler bench's 20 min time-out at tt and ss_hot
+  and gave no figure.
 - The model bench runs its five block decks side by side, and the margin
   report, which runs only when the SNDR misses its row, runs its variants four
   at a time. One model run at tt took 55 s of wall time alone, with the same
