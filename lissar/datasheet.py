@@ -611,9 +611,9 @@ def write(runs, pending, events, allow_missing, command, folder):
             about = row.about or (f"as `{like.name}`" if like else "")
             definitions.append((f"`{row.name}`", row.figure, about))
     out.append(markdown_table(["row", "limit", "worst", "where", "source", "status"], result_rows) + "\n")
-    out.append("The sampler bench integrates at reltol = 1e-3, where the numerical floor of its THD lies between "
-               "-88 and -97 dBc over the corners, so its THD rows read that floor more than the sampler. At "
-               "reltol = 1e-4 the same bench read -101.6 dBc at tt and -100.7 dBc at ss_cold.\n")
+    out.append("The sampler bench integrates at reltol = 1e-3, so its THD rows read the numerical floor of that "
+               "tolerance more than the sampler's own distortion. doc/design_notes.md gives the same bench's "
+               "figures at reltol = 1e-4.\n")
     out.append("The rows measure:\n")
     out.append(markdown_table(["row", "figure", "what is measured"], definitions) + "\n")
 
