@@ -431,6 +431,16 @@ module logic_tb;
             check(pd === 1'b0, "the controller was clocked with pd high");
     end
 
+    always @(posedge dut.clk_control) begin
+        if (monitoring)
+            check(pd === 1'b0, "the control registers were clocked with pd high");
+    end
+
+    always @(posedge dut.clk_switch) begin
+        if (monitoring)
+            check(pd === 1'b0, "the switch registers were clocked with pd high");
+    end
+
     // A guard frame, and frame 0 after sleep or reset, drives no residue
     always @(posedge buf_on) begin
         #0.001;

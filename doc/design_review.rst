@@ -305,8 +305,10 @@ datasheet were read and run from a clean clone (M).
      - serious
      - Design point 85 uW at typical. The logic is budgeted as OpenSTA counts
        it, the output word and code registers are clock-gated to their loads,
-       the MSB units to fall 2 to fall 6, one inverted clock serves every
-       falling-edge register, and the buffer's bias is halved.
+       the MSB units to fall 2 to fall 6, the control registers to the edges
+       at which they change, one inverted clock serves every falling-edge
+       register, the clock trees use the smallest buffer, and the buffer's
+       bias is halved.
      - ``power_design_point`` (project row, at most 85 uW at tt)
    * - S3
      - Starting every converter run with 2 us asleep adds 3 us of simulated

@@ -39,6 +39,8 @@ module lissar_ctrl (
 
     // Registers on the gated rising-edge clock
     logic [COUNT_BITS-1:0] cycle;
+
+    // Registers on the rising-edge clock of the frame's control edges
     logic       idle;
     logic       stopping;
     logic       track;
@@ -47,16 +49,20 @@ module lissar_ctrl (
     logic       guard;
     logic [7:0] word;
 
-    // Registers on the gated falling-edge clock
+    // Registers on the falling-edge clock of the frame's control edges
     logic        holding;
     logic        dac_enable;
     logic        phase;
     logic        fire_window;
+
+    // Registers on the gated falling-edge clock
     logic [7:0]  code;
     logic [14:0] units;
 
     logic [COUNT_BITS-1:0] next_cycle;
     logic        frame_start;
+    logic        control_load;
+    logic        switch_load;
     logic        word_load;
     logic        code_window;
     logic        units_window;
@@ -67,7 +73,9 @@ module lissar_ctrl (
 
     // Clock gates
     logic clk_run;
+    logic clk_control;
     logic clk_run_n;
+    logic clk_switch;
     logic clk_code;
     logic clk_units;
     logic clk_word;
@@ -76,7 +84,14 @@ module lissar_ctrl (
     assign next_cycle = (idle ? cycle == WAKE_LAST : cycle == LAST_CYCLE) ? '0 : cycle + 1'b1;
     assign frame_start = idle ? cycle == WAKE_LAST : cycle == LAST_CYCLE && !stopping;
 
-    // Enables of the gated clocks, each held by its gate's latch through the active clock phase
+    // Enables of the gated clocks, each held by its gate's latch through the active clock phase.
+    // The rising-edge control registers load only at rise 2, 3, 11 and 0, and at the end of the wake count.
+    assign control_load = idle ? cycle == WAKE_LAST
+                               : cycle == COUNT_BITS'(1) || cycle == COUNT_BITS'(2)
+                                 || cycle == LAST_CYCLE - 1'b1 || cycle == LAST_CYCLE;
+    // The falling-edge control registers load only at fall 2, 10 and 11.
+    assign switch_load = !idle && (cycle == COUNT_BITS'(2) || cycle == LAST_CYCLE - 1'b1
+                                   || cycle == LAST_CYCLE);
     assign word_load = !idle && cycle == LAST_CYCLE - 1'b1;
     assign code_window = !idle && cycle >= COUNT_BITS'(2);
     assign units_window = !idle && cycle >= COUNT_BITS'(2) && cycle <= COUNT_BITS'(6);
@@ -87,12 +102,18 @@ module lissar_ctrl (
     // falls does not, so the wake count starts at the edge after it.
     sg13g2_lgcp_1 run_gate (.CLK(clk), .GATE(~asleep), .GCLK(clk_run));
 
+    // Rising-edge control registers, four loads a frame
+    sg13g2_lgcp_1 control_gate (.CLK(clk_run), .GATE(control_load), .GCLK(clk_control));
+
     // Output word, one load a frame at rise 11
     sg13g2_lgcp_1 word_gate (.CLK(clk_run), .GATE(word_load), .GCLK(clk_word));
 
     // One inverted clock for the falling-edge registers, pulsed at fall 2 to fall 11
     assign clk_run_n = ~clk_run;
     sg13g2_lgcp_1 code_gate (.CLK(clk_run_n), .GATE(code_window), .GCLK(clk_code));
+
+    // Falling-edge control registers, three loads a frame
+    sg13g2_lgcp_1 switch_gate (.CLK(clk_run_n), .GATE(switch_load), .GCLK(clk_switch));
 
     // MSB units, pulsed at fall 2 to fall 6 only. Their code is final after
     // decision 4, and the MSB drivers float while dac_en is low.
@@ -141,10 +162,18 @@ module lissar_ctrl (
         end
     end
 
-    // Rising edges: wake count, track, residue routing
+    // Rising edges: frame and wake count
     always_ff @(posedge clk_run or negedge rst_n) begin
+        if (!rst_n)
+            cycle <= '0;
+        else
+            cycle <= next_cycle;
+    end
+
+    // Rising edges: track, residue routing, guard and the end of a frame.
+    // clk_control passes only the edges at which one of them may change.
+    always_ff @(posedge clk_control or negedge rst_n) begin
         if (!rst_n) begin
-            cycle       <= '0;
             idle        <= 1'b1;
             stopping    <= 1'b0;
             track       <= 1'b0;
@@ -155,7 +184,6 @@ module lissar_ctrl (
             // and frame 0 tracks at whatever common mode the power-up left.
             guard       <= 1'b1;
         end else begin
-            cycle <= next_cycle;
             if (frame_start) begin
                 idle        <= 1'b0;
                 track       <= 1'b1;
@@ -192,16 +220,23 @@ module lissar_ctrl (
             word <= code;
     end
 
-    // Falling edges: hold, DAC code, comparator window, interleave phase
+    // Falling edges: SAR code
     always_ff @(posedge clk_code or negedge rst_n) begin
+        if (!rst_n)
+            code <= 8'd0;
+        else
+            code <= next_code;
+    end
+
+    // Falling edges: hold, DAC enable, comparator window, interleave phase.
+    // clk_switch passes only the edges at which one of them changes.
+    always_ff @(posedge clk_switch or negedge rst_n) begin
         if (!rst_n) begin
             holding     <= 1'b0;
             dac_enable  <= 1'b0;
             phase       <= 1'b0;
             fire_window <= 1'b0;
-            code        <= 8'd0;
         end else begin
-            code <= next_code;
             case (cycle)
                 COUNT_BITS'(2): begin
                     holding     <= 1'b1;

@@ -72,6 +72,6 @@ def test_synthesis_has_no_latch(tmp_path):
     liberty = Path(os.environ["PDK_ROOT"]) / LIBERTY
     script = (f"read_liberty -lib {liberty}; read_slang {RTL}; synth -top lissar_ctrl; check -assert; "
               "select -assert-none t:$_DLATCH*_ t:$dlatch t:$adlatch; "
-              "select -assert-max 47 t:$_DFF*_; select -assert-count 4 t:sg13g2_lgcp_1")
+              "select -assert-max 47 t:$_DFF*_; select -assert-count 6 t:sg13g2_lgcp_1")
     synthesis = run(["yosys", "-q", "-p", script], tmp_path)
     assert synthesis.returncode == 0, synthesis.stdout + synthesis.stderr

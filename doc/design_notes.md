@@ -595,6 +595,9 @@ netlist at tt (awake, asleep with the clock running):
 | three kit clock gates (run, word, falling-edge code), one shared inverted clock | 53.79 uW | 9.46 uW |
 | clock trees built on the gated clocks only, no delay buffers against the running clock | 44.33 uW | 1.58 uW |
 | MSB unit registers behind a fourth gate, clocked at fall 2 to fall 6 only | 41.74 uW | 1.58 uW |
+| clock trees of sg13g2_buf_1 in place of the flow's sg13g2_buf_4 | 39.19 uW | 1.58 uW |
+| rising-edge control registers behind a fifth gate, clocked at rise 2, 3, 11 and 0 only | 37.44 uW | 1.58 uW |
+| falling-edge control registers behind a sixth gate, clocked at fall 2, 10 and 11 only | 36.30 uW | 1.58 uW |
 
 With the gates in, the tree synthesis balanced the running clock against the
 gated trees with seven delay buffers and built an H-tree of three buffers on
@@ -667,8 +670,32 @@ CMFB's switched capacitors. Three further attempts missed:
   logic, 0.44 uW less, for less hold margin. It was not kept.
 
 The flow inserts 81 hold buffers (worst hold slack -0.42 ns before repair,
-at the MSB unit registers and the data outputs) that draw about 4 uW. The
-row stays in signoff/pending with its best figure.
+at the MSB unit registers and the data outputs) that draw about 4 uW.
+
+OpenSTA's power of each routed instance (`report_power` per instance on the
+netlist and activity of `python3 -m lissar.logic_power --sleep`) then showed
+where the 41.74 uW went: 23.2 uW in the 47 flip-flops, 6.7 uW in the 14
+sg13g2_buf_4 of the clock trees, 4.0 uW in the hold buffers, 4.2 uW in the
+gates and 1.5 uW in the four clock gates. Eleven control registers (idle,
+stopping, track, buf_request, cr_on, guard on the rising edge, and hold,
+dac_en, ph and the comparator window on the falling edge) were clocked at
+every edge of a frame but change at only three or four, and drew 0.6 to
+0.8 uW each. Three changes, each read the same way (the table in "Logic power
+on the routed netlist"), took the logic to 36.30 uW:
+
+- clock trees of sg13g2_buf_1, which at 12 MHz and eight pins a buffer keep
+  every clock edge under 0.1 ns (39.19 uW);
+- the rising-edge control registers on a fifth gate behind the run gate,
+  enabled at the edges where one of them may change (37.44 uW);
+- the falling-edge control registers on a sixth gate beside the code gate,
+  enabled at fall 2, 10 and 11 (36.30 uW).
+
+The cycle counter stays on the run clock, and the gates' enables come from
+it, as the word gate's does. The logic bench, the flow (setup slack 19.21 ns,
+hold slack 0.094 ns, no routing violation) and the power bench at tt
+(`signoff sim signoff/lissar.toml power --corner tt`: 82.75 uW, of which
+38.19 uW buffer, 3.64 uW rest of the analog top, 4.63 uW reference and
+36.30 uW logic; sleep 2.18 uW) were run on the change before it was kept.
 
 ## Converter runs stopped at the comparator reset
 
