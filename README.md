@@ -176,12 +176,15 @@ The `logic` bench runs lissar_ctrl around the model in Icarus, holds the codes
 of DC inputs and a slow ramp to their expected values together with the frame
 rules, the overload guard and the valid handshake, and counts the outputs left
 unknown after reset. The `power` bench simulates the analog top over three
-conversions at mid-scale and integrates the currents of VDD and VREF. It adds
-the logic's power from OpenSTA: lissar_ctrl is synthesised with Yosys onto the
-kit's typical Liberty, the gate netlist is simulated around the model in
-Icarus for the pins' activity, and `report_power` reads that activity with the
-clock and loads of `flow/constraint.sdc`. You can run the logic part alone with
-`python3 -m lissar.logic_power --folder build/logic_power`.
+conversions at mid-scale and integrates the currents of VDD and VREF, in the
+residue buffer and in the rest of the top, and late in reset for the sleep
+current. It adds the logic's power from OpenSTA: the bench runs the kit's
+stock flow on lissar_ctrl, simulates the routed netlist around the model in
+Icarus for the pins' activity, awake and asleep with the clock running, and
+`report_power` reads that activity with the routed netlist's extracted
+wiring (SPEF), its clock trees and the constraints of `flow/constraint.sdc`.
+You can run the logic part alone with
+`python3 -m lissar.logic_power --folder build/logic_power --sleep`.
 
 ## Sampler layout
 
