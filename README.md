@@ -54,14 +54,29 @@ clock running. The first rising edge that finds `sleep` low wakes the
 converter: `pd` falls, and frame 0 starts 24 cycles (2 us) later, as an
 unshaped conversion, with shaping from frame 1. Reset is the sleep state.
 
-In trial runs of commit 761cbb5 (`signoff sim signoff/lissar.toml converter`,
-four corners) the analog top drew 0.33 to 0.76 uA in sleep (worst ff_cold,
-limit 2 uA). The clean-clone CI run of dcc1665 read 2.18 uW of sleep power at
-tt (0.60 uW analog, 1.58 uW logic, limit 3 uW) and 88.19 uW awake: 38.19 uW
-for the residue buffer with its bias and divider, 3.64 uW for the rest of the
-analog top, 4.63 uW of DAC reference charge and 41.74 uW of routed logic as
-OpenSTA counts it. The 85 uW design point is not met and stands in
-`signoff/pending`.
+In the clean-clone CI run of commit 3fde80c (2026-12-23, `bash .ci/run`) the
+analog top drew 0.331 to 0.760 uA in sleep with the clock running (tt 0.507,
+ss_hot 0.408, ff_cold 0.760, ss_cold 0.331 uA; limit 2 uA), and the power
+bench read 2.18 uW of sleep power at tt (0.60 uW analog, 1.58 uW logic; limit
+3 uW).
+
+Power at tt, by part, in that run and in the clean-clone CI run of dcc1665
+before the control registers were gated to their edges and the clock trees
+built of the smallest buffer:
+
+| part | dcc1665 | 3fde80c |
+|---|---|---|
+| residue buffer with its bias and divider, from VDD and VREF | 38.19 uW | 38.19 uW |
+| rest of the analog top, from VDD | 3.64 uW | 3.64 uW |
+| DAC reference charge, from VREF | 4.63 uW | 4.63 uW |
+| routed logic with its clock trees, as OpenSTA counts it | 41.74 uW | 36.30 uW |
+| total (design point 85 uW, limit 100 uW) | 88.19 uW | 82.75 uW |
+| asleep, clock running | 2.18 uW | 2.18 uW |
+
+The logic figure is OpenSTA's on the kit's typical Liberty as it stands, which
+counts each flip-flop's unconditioned clock-pin table on top of its
+conditioned ones, so it is higher than the cells draw (see
+`doc/design_notes.md`).
 
 `make agreement` runs the converter in transistors and the model on one tone
 near the band edge (doc/agreement.md). `make signoff` stamps each run with
@@ -70,47 +85,47 @@ its commit, and `make datasheet` refuses a run from an uncommitted tree.
 ## Results
 
 Every figure below is from one `signoff run` of each configuration in CI's
-script (`.ci/run`) on a clean clone of commit 986a4d4, run on 2026-12-23,
-before the sleep mode. The clean-clone CI run of bdf6633 (2026-12-23, 28.1 min
-wall, 201 CPU min) ended SIGNOFF OPEN with every row met but
-power_design_point (88.19 uW, pending), and its figures are in
-`doc/datasheet.md`, which is generated from that run. The table below is
-kept until it is rewritten from that run. The
-sampler is simulated from its extracted layout in every bench that uses it,
-the other blocks from their schematics, and the logic in d_cosim or Icarus.
-The worst value over the corners tt, ss_hot, ff_cold and ss_cold is given,
-with where it occurred. signoff writes the same table to
-`build/signoff/NAME/spec/table.md`, and `make datasheet` turns it into
-`doc/datasheet.md`.
+script (`.ci/run`) on a clean clone of commit 3fde80c, run on 2026-12-23. That
+run took 32.4 minutes of wall time and 232 CPU minutes on 8 cores; both
+configurations ended SIGNOFF PASS, and `signoff/pending` is empty.
+`doc/datasheet.md` is generated from the same run. The sampler is simulated
+from its extracted layout in every bench that uses it, the other blocks from
+their schematics, and the logic in d_cosim or Icarus. The worst value over the
+corners tt, ss_hot, ff_cold and ss_cold is given, with where it occurred.
+signoff writes the same table to `build/signoff/NAME/spec/table.md`, and `make
+datasheet` turns it into `doc/datasheet.md`.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | drawn sampler alone into the sampling capacitance | at most -70 dBc | -110.1 dBc | ss_cold | extracted | met |
-| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -87.8 dBc | ss_cold | extracted sampler | met |
-| sampler THD, four mismatch samples | at most -70 dBc | -93.5 dBc | tt, sample 2 | extracted sampler | met |
-| sampler THD, stretch | at most -80 dBc | -96.7 dBc | tt | extracted sampler | met |
+| sampler THD, DAC as load, -1 dBFS | at most -70 dBc | -87.6 dBc | ss_cold | extracted sampler | met |
+| sampler THD, four mismatch samples | at most -70 dBc | -93.5 dBc | tt, sample 4 | extracted sampler | met |
+| sampler THD, stretch | at most -80 dBc | -94.8 dBc | tt | extracted sampler | met |
 | switch stress at 1.32 V | at most 1.42 V | 1.375 V | ss_cold | extracted sampler | met |
-| residue buffer gain | at least 0.93 | 0.953 | ss_hot | schematic | met |
-| residue buffer settling at 167 ns | at most 2% | 0.73% | ss_hot | schematic | met |
-| buffer phase margin | at least 55 deg | 104.1 deg | tt | schematic | met |
-| CMFB phase margin | at least 55 deg | 115.9 deg | tt | schematic | met |
+| residue buffer gain | at least 0.93 | 0.955 | ss_hot | schematic | met |
+| residue buffer settling at 167 ns | at most 2% | 0.96% | ss_hot | schematic | met |
+| buffer phase margin | at least 55 deg | 103.0 deg | tt | schematic | met |
+| CMFB phase margin | at least 55 deg | 114.7 deg | tt | schematic | met |
 | converter DC error, at 27 C and 1.2 V and at every corner | at most 0.75 LSB | 0 LSB | every corner | schematic, extracted sampler | met |
-| converter loop gain, each residue capacitor | 0.93 to 0.99 | 0.954 to 0.970 | ss_hot, ff_cold | schematic, extracted sampler | met |
+| converter loop gain, each residue capacitor | 0.93 to 0.99 | 0.955 to 0.971 | ss_hot, ff_cold | schematic, extracted sampler | met |
 | largest kept residue | at most 1.5 LSB | 0.84 LSB | ff_cold | schematic, extracted sampler | met |
 | recovery after an overload | at most 2 LSB | 0.5 LSB | every corner | schematic, extracted sampler | met |
-| lowest top plate | at least -0.05 V | -0.049 V | ff_cold | schematic, extracted sampler | met |
-| converter offset (reported, not bound) | none | 0 LSB | every corner | schematic, extracted sampler | stretch |
-| model SNDR, -1 dBFS at bin 61 of 4096, four mismatch samples | at least 64 dB | 66.2 dB | ss_hot, sample 4 | model, block parameters from schematics | met |
-| model SNDR, stretch | at least 66 dB | 67.9 dB | tt | model | met |
+| lowest top plate | at least -0.05 V | -0.042 V | ff_cold | schematic, extracted sampler | met |
+| analog top in sleep, VDD and VREF | at most 2 uA | 0.76 uA | ff_cold | schematic, extracted sampler | met |
+| converter offset (reported, not bound) | none | 0 LSB | every corner | schematic, extracted sampler | reported |
+| model SNDR, -1 dBFS at bin 61 of 4096, four mismatch samples | at least 64 dB | 66.5 dB | ss_hot, sample 4 | model, block parameters from schematics | met |
+| model SNDR, stretch | at least 66 dB | 67.7 dB | tt | model | met |
 | model against transistors, mean of eight codes | at most 0.4 LSB | 0.125 LSB | tt, ff_cold | model and transistors | met |
-| power at tt | at most 100 uW | 95.6 uW | tt | schematic, extracted sampler, OpenSTA | met |
+| power at tt | at most 100 uW | 82.75 uW | tt | schematic, extracted sampler, OpenSTA on the routed logic | met |
+| power design point at tt | at most 85 uW | 82.75 uW | tt | as power | met |
+| sleep power at tt, clock running | at most 3 uW | 2.18 uW | tt | as power | met |
 | logic bench failures | 0 | 0 | | Icarus, model | met |
 | outputs unknown after reset | 0 | 0 | | Icarus | met |
 | routing violations of lissar_ctrl | 0 | 0 | | OpenROAD | met |
-| setup slack, slow and fast corners | at least 0 ns | 18.87 ns | | OpenSTA in the flow | met |
-| hold slack, slow and fast corners | at least 0 ns | 0.101 ns | | OpenSTA in the flow | met |
+| setup slack, slow and fast corners | at least 0 ns | 19.21 ns | | OpenSTA in the flow | met |
+| hold slack, slow and fast corners | at least 0 ns | 0.094 ns | | OpenSTA in the flow | met |
 | sampler DRC and LVS | no error, match | | | extracted | met |
-| planted faults (buffer feedback to its own side, buffer feedback capacitors at half size, overload guard on the wrong code, open boot capacitor in the sampler layout) | caught | | | | all four caught |
+| planted faults (buffer feedback to its own side, buffer feedback capacitors at half size, overload guard on the wrong code, valid held high in sleep, open boot capacitor in the sampler layout) | caught | | | | all five caught |
 
 The sampler bench integrates at reltol = 1e-3, where the numerics' own THD
 floor lies between -88 and -97 dBc over the corners, so its THD rows read that
@@ -119,13 +134,10 @@ at tt and -100.7 dBc at ss_cold, in about 1.8 times the CPU time. The
 converter runs at xtrtol = 7, which was checked at every corner against runs
 without it (see `doc/design_notes.md`).
 
-Power at tt is 42.2 uW from VDD into the analog top, 9.2 uW of reference
-charge from VREF and 44.3 uW of logic. The logic figure is OpenSTA's on the
-kit's Liberty as it stands, which counts part of each flip-flop's clock power
-twice (see `doc/design_notes.md`). Both runs ended SIGNOFF PASS. That CI run
-took 33.6 minutes of wall time and 244 CPU minutes on 8 cores, within the
-45 minutes that one run may take but over the 30 minutes aimed at. Each bench's
-time-out is at least three times the longest wall time measured for it.
+In that run each converter run took 18 to 18.4 minutes of wall time (time-out
+90), the power bench 8.1 (45), the flow 3.9 (20) and each sampler run about
+6.5 (60). Each bench's time-out is at least three times the longest wall time
+measured for it.
 
 ## Tools
 

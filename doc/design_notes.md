@@ -696,6 +696,8 @@ hold slack 0.094 ns, no routing violation) and the power bench at tt
 (`signoff sim signoff/lissar.toml power --corner tt`: 82.75 uW, of which
 38.19 uW buffer, 3.64 uW rest of the analog top, 4.63 uW reference and
 36.30 uW logic; sleep 2.18 uW) were run on the change before it was kept.
+The clean-clone CI run of 3fde80c read the same figures, with every row met
+at every corner, so the row left signoff/pending.
 
 ## Converter runs stopped at the comparator reset
 
