@@ -408,38 +408,26 @@ module logic_tb;
                                   trk, cr_on, ph, buf_on, hold, dac_en, msb, lsb, data, valid));
     end
 
-    // Count the gated clocks, which must stand still in sleep
+    // The gated clocks must stand still in sleep
+    task automatic gated_edge(input string registers);
+        if (monitoring)
+            check(pd === 1'b0, {"the ", registers, " clocked with pd high"});
+    endtask
+
     always @(posedge dut.clk_word) begin
         word_pulses++;
-        if (monitoring)
-            check(pd === 1'b0, "the word register was clocked with pd high");
+        gated_edge("word register was");
     end
 
     always @(posedge dut.clk_code) begin
         code_pulses++;
-        if (monitoring)
-            check(pd === 1'b0, "the code registers were clocked with pd high");
+        gated_edge("code registers were");
     end
 
-    always @(posedge dut.clk_units) begin
-        if (monitoring)
-            check(pd === 1'b0, "the unit registers were clocked with pd high");
-    end
-
-    always @(posedge dut.clk_run) begin
-        if (monitoring)
-            check(pd === 1'b0, "the controller was clocked with pd high");
-    end
-
-    always @(posedge dut.clk_control) begin
-        if (monitoring)
-            check(pd === 1'b0, "the control registers were clocked with pd high");
-    end
-
-    always @(posedge dut.clk_switch) begin
-        if (monitoring)
-            check(pd === 1'b0, "the switch registers were clocked with pd high");
-    end
+    always @(posedge dut.clk_units) gated_edge("unit registers were");
+    always @(posedge dut.clk_run) gated_edge("controller was");
+    always @(posedge dut.clk_control) gated_edge("control registers were");
+    always @(posedge dut.clk_switch) gated_edge("switch registers were");
 
     // A guard frame, and frame 0 after sleep or reset, drives no residue
     always @(posedge buf_on) begin
