@@ -25,6 +25,14 @@ to `build/crossings/`.
 The figures below come from one `make crossings` run on a clean clone of
 commit 743c547 (sleep mode, W = 24, the logic's d_cosim delay at 100 ps),
 2026-12-23. Every bench finished, and no converter run stopped or retried.
+A second `make crossings` run on a clean clone of commit aab0fca (the control
+registers clocked only at the edges where they change, clock trees of
+sg13g2_buf_1), 2026-12-23, took 8.3 minutes of wall time and 42 CPU minutes
+and gave every figure in the table again to the digits printed, the kept codes
+of each crossing included, with no stop or retry. The converter_short bench
+prints codes and levels per frame and no figure, so signoff reports "no line
+'name = number' was printed" for it; its rows below were read
+from each run's command.log.
 
 | bench | figure | ff_hot_low | ss_hot_bcs | ff_cold_wcs | limit |
 |---|---|---|---|---|---|
