@@ -13,11 +13,16 @@ count that differ by more than one code.
 | commit | run | codes that differ by more than one | codes that differ by one |
 |---|---|---|---|
 | ebfd5cc (before the sleep mode) | `make agreement`, 2026-12-23 | 0 of 24 | 6 of 24 |
-| 743c547 (sleep mode, W = 24, logic delay 100 ps) | `make agreement` on a clean clone, 2026-12-23 | 0 of 24 | 10 of 24 |
+| 743c547 (sleep mode, W = 24, logic delay 100 ps) | `make agreement` on a clean clone, 2026-12-23 | 0 of 24 | 9 of 24 |
+| aab0fca (control registers clocked only at the edges where they change) | `make agreement` on a clean clone, 2026-12-23, 14.9 min wall, 16.1 CPU min | 0 of 24 | 9 of 24 |
 
 In the run of 743c547 the transistor codes were 126 170 208 232 242 234 210 174 132
 88 51 24 13 21 42 77 119 164 201 229 242 236 215 181, and the model's 127 171
 207 232 242 234 210 174 131 88 50 24 14 20 42 77 120 164 202 229 242 236 215
 181. The largest settled residue was 1.01 LSB (frame 12, near the bottom of
-the tone). Codes one apart are expected, because the model has no noise and
+the tone). The run of aab0fca gave the same two sequences, code for code,
+from a held residue of +0.087 LSB after the discarded frames. The count of
+codes one apart for 743c547 was first written here as 10; counted again from
+the sequences above it is 9 (frames 0, 1, 2, 8, 10, 12, 13, 16 and 18).
+Codes one apart are expected, because the model has no noise and
 the transistor run's residues differ from the model's by a fraction of an LSB.
