@@ -47,6 +47,8 @@ module lissar_ctrl (
     logic       buf_request;
     logic       cr_active;
     logic       guard;
+
+    // Output word, on the gated clock of its one load a frame
     logic [7:0] word;
 
     // Registers on the falling-edge clock of the frame's control edges
