@@ -54,7 +54,7 @@ clock running. The first rising edge that finds `sleep` low wakes the
 converter: `pd` falls, and frame 0 starts 24 cycles (2 us) later, as an
 unshaped conversion, with shaping from frame 1. Reset is the sleep state.
 
-In the clean-clone CI run of commit 3fde80c (2026-12-23, `bash .ci/run`) the
+In the clean-clone CI run of commit 4022645 (2026-12-23, `bash .ci/run`) the
 analog top drew 0.331 to 0.760 uA in sleep with the clock running (tt 0.507,
 ss_hot 0.408, ff_cold 0.760, ss_cold 0.331 uA; limit 2 uA), and the power
 bench read 2.18 uW of sleep power at tt (0.60 uW analog, 1.58 uW logic; limit
@@ -64,7 +64,7 @@ Power at tt, by part, in that run and in the clean-clone CI run of dcc1665
 before the control registers were gated to their edges and the clock trees
 built of the smallest buffer:
 
-| part | dcc1665 | 3fde80c |
+| part | dcc1665 | 4022645 |
 |---|---|---|
 | residue buffer with its bias and divider, from VDD and VREF | 38.19 uW | 38.19 uW |
 | rest of the analog top, from VDD | 3.64 uW | 3.64 uW |
@@ -85,8 +85,8 @@ its commit, and `make datasheet` refuses a run from an uncommitted tree.
 ## Results
 
 Every figure below is from one `signoff run` of each configuration in CI's
-script (`.ci/run`) on a clean clone of commit 3fde80c, run on 2026-12-23. That
-run took 32.4 minutes of wall time and 232 CPU minutes on 8 cores; both
+script (`.ci/run`) on a clean clone of commit 4022645, run on 2026-12-23. That
+run took 35.8 minutes of wall time and 257 CPU minutes on 8 cores; both
 configurations ended SIGNOFF PASS, and `signoff/pending` is empty.
 `doc/datasheet.md` is generated from the same run. The sampler is simulated
 from its extracted layout in every bench that uses it, the other blocks from
@@ -134,9 +134,10 @@ at tt and -100.7 dBc at ss_cold, in about 1.8 times the CPU time. The
 converter runs at xtrtol = 7, which was checked at every corner against runs
 without it (see `doc/design_notes.md`).
 
-In that run each converter run took 18 to 18.4 minutes of wall time (time-out
-90), the power bench 8.1 (45), the flow 3.9 (20) and each sampler run about
-6.5 (60). Each bench's time-out is at least three times the longest wall time
+In that run each converter run took 21.3 to 22.2 minutes of wall time
+(time-out 90), the power bench 10.8 (45), the flow 4.1 (20), each model run
+at most 3.0 (20) and each sampler run at most 5.3 (60). A run of 3fde80c on
+the same machine gave the same table in 32.4 minutes. Each bench's time-out is at least three times the longest wall time
 measured for it.
 
 ## Tools
