@@ -137,8 +137,8 @@ without it (see `doc/design_notes.md`).
 In that run each converter run took 21.3 to 22.2 minutes of wall time
 (time-out 90), the power bench 10.8 (45), the flow 4.1 (20), each model run
 at most 3.0 (20) and each sampler run at most 5.3 (60). A run of 3fde80c on
-the same machine gave the same table in 32.4 minutes. Each bench's time-out is at least three times the longest wall time
-measured for it.
+the same machine gave the same table in 32.4 minutes. Each bench's time-out
+is at least three times the longest wall time measured for it.
 
 ## Tools
 
