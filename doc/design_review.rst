@@ -274,7 +274,7 @@ clean-clone CI run, and from the work that followed it.
        prints the total of the LSB weights.
      - ``model_sndr``; ``lsb_weight_total_lsb`` printed by the model bench
 
-Findings S1 to S4 and M1 to M8 come from a third review: the sleep mode and
+Findings S1 to S4 and M1 to M9 come from a third review: the sleep mode and
 the power budget were added to the plan and read by a reviewer who had only
 the requirements and the plan (S), and the landed model, logic, power and
 datasheet were read and run from a clean clone (M).
@@ -401,3 +401,10 @@ datasheet were read and run from a clean clone (M).
        and trees on the gated clocks only bring the logic from 56.7 to
        41.7 uW.
      - ``power``, ``power_design_point``, ``power_sleep_uw`` at tt
+   * - M9
+     - Sleep current and power were stated without their condition: the
+       converter bench leaves clk_logic unloaded, and a load C adds about
+       C x VDD x 12 MHz.
+     - minor
+     - README and datasheet state the condition.
+     - reading

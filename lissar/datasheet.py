@@ -735,8 +735,10 @@ def write(runs, pending, events, allow_missing, command, folder):
             for entry in row.values:
                 sleep_rows.append((entry[1], f"{entry[2]:.3g} uA"))
     if sleep_rows:
-        out.append("The analog top's current from VDD and VREF together in sleep, with the clock running "
-                   "(`converter_sleep_current_ua`):\n")
+        out.append("The table gives the analog top's current from VDD and VREF together in sleep "
+                   "(`converter_sleep_current_ua`), with the clock running and no load on clk_logic. A load C on "
+                   f"clk_logic adds about C x VDD x {CLOCK_MHZ} MHz, {30e-15 * 1.2 * CLOCK_MHZ * 1e12:.2f} uA for "
+                   "30 fF at 1.2 V.\n")
         out.append(markdown_table(["corner", "sleep current"], sleep_rows) + "\n")
     else:
         out.append(f"The sleep current was {NOT_MEASURED}.\n")
@@ -748,7 +750,10 @@ def write(runs, pending, events, allow_missing, command, folder):
                "and the logic from OpenSTA on the routed netlist with its clock tree and extracted wiring, with "
                "activity from a simulation of that netlist. OpenSTA reads the kit's Liberty as it stands, which "
                "counts each flip-flop's unconditioned clock-pin table on top of its conditioned ones, so the logic "
-               "figure is higher than the cells draw. Sleep is read late in reset with the clock running.\n")
+               "figure is higher than the cells draw. Sleep is read late in reset with the clock running. The "
+               "analog parts, awake and asleep, are read with no load on clk_logic; a load C there adds about "
+               f"C x VDD^2 x {CLOCK_MHZ} MHz to the analog top, {30e-15 * 1.2 ** 2 * CLOCK_MHZ * 1e12:.2f} uW for "
+               "30 fF at 1.2 V.\n")
     power_rows = []
     for key, words in POWER_PARTS:
         value = parts[key]

@@ -55,14 +55,17 @@ converter: `pd` falls, and frame 0 starts 24 cycles (2 us) later, as an
 unshaped conversion, with shaping from frame 1. Reset is the sleep state.
 
 In the clean-clone CI run of commit 4022645 (2026-12-23, `bash .ci/run`) the
-analog top drew 0.331 to 0.760 uA in sleep with the clock running (tt 0.507,
-ss_hot 0.408, ff_cold 0.760, ss_cold 0.331 uA; limit 2 uA), and the power
-bench read 2.18 uW of sleep power at tt (0.60 uW analog, 1.58 uW logic; limit
-3 uW).
+analog top drew 0.331 to 0.760 uA in sleep with the clock running and no load
+on clk_logic (tt 0.507, ss_hot 0.408, ff_cold 0.760, ss_cold 0.331 uA; limit
+2 uA); a load C on clk_logic adds about C x VDD x 12 MHz, 0.43 uA for 30 fF at
+1.2 V. The power bench read 2.18 uW of sleep power at tt (0.60 uW analog,
+1.58 uW logic; limit 3 uW), with clk_logic unloaded too.
 
-Power at tt, by part, in that run and in the clean-clone CI run of dcc1665
-before the control registers were gated to their edges and the clock trees
-built of the smallest buffer:
+Power at tt, by part, with no load on clk_logic (a load C there adds about
+C x VDD^2 x 12 MHz to the analog top, awake and asleep: 0.52 uW for 30 fF at
+1.2 V), in that run and in the clean-clone CI run of dcc1665 before the
+control registers were gated to their edges and the clock trees built of the
+smallest buffer:
 
 | part | dcc1665 | 4022645 |
 |---|---|---|

@@ -201,7 +201,7 @@ You put the converter to sleep by raising sleep. lissar_ctrl samples it at rise 
 
 The first rising edge that finds sleep low wakes the converter. pd falls on that edge, and frame 0 starts 24 cycles (2000 ns) later, once the bias lines and Vct have settled. The residue capacitor that frame 0 feeds back was reset when sleep began, so frame 0 is converted without noise shaping, and shaping resumes from frame 1. Reset is the sleep state, so the release of reset is a wake unless sleep is high.
 
-The analog top's current from VDD and VREF together in sleep, with the clock running (`converter_sleep_current_ua`):
+The table gives the analog top's current from VDD and VREF together in sleep (`converter_sleep_current_ua`), with the clock running and no load on clk_logic. A load C on clk_logic adds about C x VDD x 12 MHz, 0.43 uA for 30 fF at 1.2 V.
 
 | corner | sleep current |
 |---|---|
@@ -212,7 +212,7 @@ The analog top's current from VDD and VREF together in sleep, with the clock run
 
 ## Power
 
-Power is bounded at tt only. The analog parts come from a short transistor run of the converter, and the logic from OpenSTA on the routed netlist with its clock tree and extracted wiring, with activity from a simulation of that netlist. OpenSTA reads the kit's Liberty as it stands, which counts each flip-flop's unconditioned clock-pin table on top of its conditioned ones, so the logic figure is higher than the cells draw. Sleep is read late in reset with the clock running.
+Power is bounded at tt only. The analog parts come from a short transistor run of the converter, and the logic from OpenSTA on the routed netlist with its clock tree and extracted wiring, with activity from a simulation of that netlist. OpenSTA reads the kit's Liberty as it stands, which counts each flip-flop's unconditioned clock-pin table on top of its conditioned ones, so the logic figure is higher than the cells draw. Sleep is read late in reset with the clock running. The analog parts, awake and asleep, are read with no load on clk_logic; a load C there adds about C x VDD^2 x 12 MHz to the analog top, 0.52 uW for 30 fF at 1.2 V.
 
 | part | power at tt |
 |---|---|
