@@ -27,6 +27,9 @@ TIMING = ROOT / "doc" / "frame_timing.png"
 DEFAULT_RUNS = ["build/signoff/lissar"]
 
 CLOCK_MHZ = 12
+# A load on clk_logic that the converter bench leaves out, for the worked example in the text
+CLK_LOGIC_LOAD_FF = 30
+VDD_TYPICAL = 1.2
 FRAME_CYCLES = 12
 OSR = 8
 CODES = 256
@@ -734,11 +737,13 @@ def write(runs, pending, events, allow_missing, command, folder):
         if row.figure == "converter.sleep_current_ua":
             for entry in row.values:
                 sleep_rows.append((entry[1], f"{entry[2]:.3g} uA"))
+    # fF x V x MHz is 1e-9 A
+    clock_load_ua = CLK_LOGIC_LOAD_FF * VDD_TYPICAL * CLOCK_MHZ * 1e-3
     if sleep_rows:
         out.append("The table gives the analog top's current from VDD and VREF together in sleep "
                    "(`converter_sleep_current_ua`), with the clock running and no load on clk_logic. A load C on "
-                   f"clk_logic adds about C x VDD x {CLOCK_MHZ} MHz, {30e-15 * 1.2 * CLOCK_MHZ * 1e12:.2f} uA for "
-                   "30 fF at 1.2 V.\n")
+                   f"clk_logic adds about C x VDD x {CLOCK_MHZ} MHz, {clock_load_ua:.2f} uA for "
+                   f"{CLK_LOGIC_LOAD_FF} fF at {VDD_TYPICAL} V.\n")
         out.append(markdown_table(["corner", "sleep current"], sleep_rows) + "\n")
     else:
         out.append(f"The sleep current was {NOT_MEASURED}.\n")
@@ -752,8 +757,8 @@ def write(runs, pending, events, allow_missing, command, folder):
                "counts each flip-flop's unconditioned clock-pin table on top of its conditioned ones, so the logic "
                "figure is higher than the cells draw. Sleep is read late in reset with the clock running. The "
                "analog parts, awake and asleep, are read with no load on clk_logic; a load C there adds about "
-               f"C x VDD^2 x {CLOCK_MHZ} MHz to the analog top, {30e-15 * 1.2 ** 2 * CLOCK_MHZ * 1e12:.2f} uW for "
-               "30 fF at 1.2 V.\n")
+               f"C x VDD^2 x {CLOCK_MHZ} MHz to the analog top, {clock_load_ua * VDD_TYPICAL:.2f} uW for "
+               f"{CLK_LOGIC_LOAD_FF} fF at {VDD_TYPICAL} V.\n")
     power_rows = []
     for key, words in POWER_PARTS:
         value = parts[key]

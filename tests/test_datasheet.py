@@ -192,6 +192,7 @@ def test_datasheet_from_a_typed_run(tmp_path, capsys, monkeypatch):
     assert "| rest of the analog top, from VDD | 7.3 uW |" in text
     assert "| asleep: total | 49.4 uW |" in text
     assert "| total | 71.4 uW |" in text
+    assert "read with no load on clk_logic" in text and "0.52 uW for 30 fF at 1.2 V" in text
     assert "model_spectrum.png` was not there" in text
     link = text.split("![Outputs of lissar_ctrl over one frame](", 1)[1].split(")", 1)[0]
     assert (out.parent / link).resolve() == datasheet.TIMING.resolve()

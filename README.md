@@ -91,13 +91,14 @@ Every figure below is from one `signoff run` of each configuration in CI's
 script (`.ci/run`) on a clean clone of commit 4022645, run on 2026-12-23. That
 run took 35.8 minutes of wall time and 257 CPU minutes on 8 cores; both
 configurations ended SIGNOFF PASS, and `signoff/pending` was empty. It now
-lists the drawn capacitor array alone (the row dac_drawn_inl_lsb of
+lists the drawn capacitor array (the row dac_drawn_inl_lsb of
 `signoff/dac.limits.toml` and the cell dac_core), which is not built yet and
-has no configuration, so no run judges it. `doc/datasheet.md` is generated
-from the same run. The sampler is simulated
-from its extracted layout in every bench that uses it, the other blocks from
-their schematics, and the logic in d_cosim or Icarus. The worst value over the
-corners tt, ss_hot, ff_cold and ss_cold is given, with where it occurred.
+has no configuration, so no run judges it; CI's CPU time, over its budget; and
+the print of each bench's CPU minutes, not built. `doc/datasheet.md` is
+generated from the same run. The sampler is simulated from its extracted layout
+in every bench that uses it, the other blocks from their schematics, and the
+logic in d_cosim or Icarus. The worst value over the corners tt, ss_hot,
+ff_cold and ss_cold is given, with where it occurred.
 signoff writes the same table to `build/signoff/NAME/spec/table.md`, and `make
 datasheet` turns it into `doc/datasheet.md`.
 

@@ -733,3 +733,12 @@ larger capacitors load the outputs, and buffer_settling at ss_hot rose from
 0.96% to 1.57% against its 2% row, so they were not kept. The offset costs
 margin on converter_top_min_v, which the converter bench holds at every
 corner.
+
+## Locked limits without a copy in the project
+
+A clean-clone CI run of 6125ef1 failed signoff's lock check: the locked
+limits had gained signoff/dac.limits.toml, for the drawn capacitor array,
+and the project held no copy. The file is now copied unchanged, and since
+the array and its configuration are not built, its row and the cell
+dac_core stand in signoff/pending. `signoff lock` passed after the copy, and
+both configurations ended SIGNOFF PASS in the clean-clone CI run of 0265669.
